@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor cut. Each finding is a case that fails in the plan as first written, with its fix and the test or run that covers it. Findings R1 to R8 came from the review of the architecture. Findings S1 to S6 came from a second review of the plan and the specification, made by reading and hand calculation, and were then checked against the blocks as far as they are built.
+
+Status words: *fixed* (the design changed and a test or run shows it), *handled* (the design already dealt with it), *open* (listed in ``signoff/pending``), *not built* (the part does not exist yet, and the rule is written into its description).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Static offsets drift Q at K = o_x4 + a1·o2 + a2·o3 + 0.5·o1. A 2 mV input offset of INT2 alone moves Q out of the chaotic band in about 40 units, far beyond a ±40 nA hold DAC.
+     - serious
+     - Offset budget of 1 mV sigma a transconductor, hold DAC of ±0.6 uA with 8 bits and sign, start-up search before any bit counts.
+     - DAC bench (``dac``). ``function_mismatch`` is open. The search is run on the model only.
+   * - R2
+     - An integral-only hold loop has no damping but the leak, so Q oscillates and escapes after 8,000 to 25,000 units.
+     - serious
+     - Proportional-integral tracking, gains chosen on the model.
+     - Model tests of the hold (``tests/test_hold.py``, ``tests/test_model.py``).
+   * - R3
+     - The hold threshold had no error budget. A CMP5 offset of -12 mV sets Q in the quasi-periodic region, +16 mV lets the trajectory escape.
+     - serious
+     - x_th derived from the measured tanh slope, CMP5 sized for 2 mV sigma, threshold error within ±0.02 units at 3 sigma.
+     - ``comparator_hold`` bench with the project row ``cmp5_offset``.
+   * - R4
+     - The chaos figures passed on runs that had lost chaos, and the autocorrelation test of the agreement bench rejected the ideal orbit.
+     - serious
+     - A twin run kicked by 1 mV on x1 5 us after release must separate by 30 % of the x1 swing within 3 us. Streams count as active only then.
+     - ``chaos`` bench (``measure/chaos.py`` and its tests). The agreement bench is not built.
+   * - R5
+     - The tanh slope moves +18.6 % at -20 C and -16.2 % at 85 C, so fixed presets and references leave the band.
+     - serious
+     - b2 is the scale (V_u = b2/k). The chaos bench fits a replica tanh cell at each corner and derives every preset and reference from its slope and offset.
+     - ``chaos`` bench at every corner, ``tanh`` bench.
+   * - R6
+     - The zero-input output of s(i1+i2) - s(i1) - s(i2) + s(0) is a difference of four currents near I0, scaled up about 24 times.
+     - serious
+     - Balanced quarter-square form (see S2) with a replica squarer that sets the pedestal.
+     - ``multiplier`` bench with the project rows ``multiplier_zero`` and ``multiplier_gain``.
+   * - R7
+     - The candidate preset x1 = -0.01 lay 0.0011 in Q from periodic windows.
+     - minor
+     - Preset x1 = -0.006 and partner -0.0035, both in the chaotic stretch from -0.008 to -0.002.
+     - Model test of the preset and partner. ``diverge_time`` on transistors.
+   * - R8
+     - The CPU budget counted one whole-circuit run, while the limits produce about 25.
+     - minor
+     - Twin runs share one code, ``function_mismatch`` has four samples, one 10 us transient must take at most 5 minutes at the slow corner.
+     - Run times recorded in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Thermal noise of the five transconductors random-walks Q by about 0.0015 a sample, so Q can leave the band between two CMP5 exceedances. Transients in ngspice are noiseless.
+     - serious
+     - The model adds a noise step to each state, sized from the transconductors' output noise. Measured integrator output noise is 2.1 pA/√Hz at 10 MHz (``.noise``, estimate).
+     - Model hold test with noise. No transistor run contains noise.
+   * - S2
+     - The form s(i1+i2) - s(i1) - s(i2) + s(0) cancels only common errors, so 0.5 % random error in each path leaves about 1.2 uA at x4.
+     - serious
+     - Balanced form s(i1+i2) + s(-i1-i2) - s(i1-i2) - s(i2-i1) = i1·i2/(2·I0), which cancels every squarer's constant and linear terms.
+     - ``multiplier`` bench. Its zero-input row with mismatch is still open.
+   * - S3
+     - After an escape to the rails the states stay clipped, CMP5 reads 1 forever, and SHIFT-XOR hides the constant raw stream.
+     - serious
+     - The hold controller restarts the preset and the search after 16 consecutive exceedances and drops ``valid`` meanwhile.
+     - Model test of a forced escape. No transistor run starts from an escape.
+   * - S4
+     - Successive approximation cannot tell a code that is too high from one that is too low, because both trials escape to the positive rail.
+     - serious
+     - Sweep from the code that forces Q down, stop at the first trial without an escape.
+     - Model test of the search at K = ±4 sigma.
+   * - S5
+     - Three degrees of excess phase lowers the effective damping by about a third and breaks the conservation of Q.
+     - serious
+     - Measured excess phase stays below 3 degrees. The lag is not cancelled yet, and the model does not contain it.
+     - ``integrator`` bench. The model part is open.
+   * - S6
+     - One DAC step (7e-5 units) cannot hold Q for 10 us, and nothing finds a code for a mismatch sample.
+     - serious
+     - Eight fractional code bits applied by first-order sigma-delta at the comparator clock, on the tracking accumulator and the bypass input.
+     - Model hold test. A code search per corner and sample on transistors is open.

@@ -1,0 +1,218 @@
+// Torrix real-number model
+`timescale 1ns / 1ns
+module torrix_model #(
+    parameter int KP_HIT = 31 * 1024,
+    parameter int KI_HIT = 31 * 20,
+    parameter int SEARCH_BIAS = 1 << 5
+);
+
+    // coefficients and run settings, each overridable by a plusarg of the same name
+    real a1 = 1.0, a2 = 0.52, b1 = 2.0, b2 = 2.5, b3 = 0.55;
+    real eps = 0.0;             // leak on every state
+    real k_force = 0.0;         // static forcing K into the x4 rate
+    real x_th = 0.45;           // hold threshold
+    real p1 = -0.006, p2 = 0.005, p3 = 0.0, p4 = 0.0;
+    real noise = 0.0;           // rms state noise per 10 units
+    real lsb = 7.34e-5;         // DAC step in units of x4 rate (2.35 nA over Gm*V_u)
+    real sat = 2.0;             // rail of every state
+    real kick = 0.0;            // step added to x1 at kick_t
+    real kick_t = -1.0;         // time of the kick in units after the first release
+    real jacobian_x1 = 0.0;
+    int  samples = 2000;        // run length in 10-unit samples
+    int  seed = 1;
+    int  hold = 1;              // 0 holds delta at zero and never presets after the first release
+    int  bypass = 0;
+    int  bypass_sign = 1, bypass_code = 0, bypass_frac = 0;
+    int  jacobian = 0;
+    string bits_file = "bits.txt";
+    string trace_file = "trace.txt";
+
+    localparam real H = 0.05;   // RK4 step in units
+    localparam int  STEPS = 200; // RK4 steps per sample
+
+    real x[4];
+    real t_release;
+    logic released;
+
+    // clock and logic
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic q1, q2, q3, q4, q5;
+    logic [7:0] code;
+    logic sign, preset, valid;
+
+    torrix_hold #(.KP_HIT(KP_HIT), .KI_HIT(KI_HIT), .SEARCH_BIAS(SEARCH_BIAS)) u_hold (
+        .clk(clk), .rst_n(rst_n), .cmp(q5),
+        .bypass(bypass != 0), .bypass_sign(bypass_sign != 0),
+        .bypass_code(8'(bypass_code)), .bypass_frac(8'(bypass_frac)),
+        .code(code), .sign(sign), .preset(preset), .valid(valid)
+    );
+
+    // state equations
+    function automatic void rates(input real s[4], input real delta, output real d[4]);
+        d[0] = s[1] - eps * s[0];
+        d[1] = s[2] - eps * s[1];
+        d[2] = s[3] - eps * s[2];
+        d[3] = -a1 * s[2] - a2 * s[3] + b1 * s[1] * $tanh(b2 * s[0] - b3) + delta + k_force - eps * s[3];
+    endfunction
+
+    // conserved quantity
+    function automatic real q_of(input real s[4]);
+        real z, lncosh;
+        z = b2 * s[0] - b3;
+        if (z < 0) z = -z;
+        lncosh = z + $ln(1.0 + $exp(-2.0 * z)) - $ln(2.0);
+        return s[3] + a1 * s[1] + a2 * s[2] - (b1 / b2) * lncosh;
+    endfunction
+
+    // Gaussian draw by Box-Muller
+    function automatic real gauss();
+        real u1, u2;
+        u1 = (real'($urandom) + 1.0) / 4294967297.0;
+        u2 = real'($urandom) / 4294967296.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    endfunction
+
+    // one RK4 step
+    task automatic rk4(input real delta);
+        real k1[4], k2[4], k3[4], k4[4], s[4];
+        rates(x, delta, k1);
+        for (int i = 0; i < 4; i++) s[i] = x[i] + 0.5 * H * k1[i];
+        rates(s, delta, k2);
+        for (int i = 0; i < 4; i++) s[i] = x[i] + 0.5 * H * k2[i];
+        rates(s, delta, k3);
+        for (int i = 0; i < 4; i++) s[i] = x[i] + H * k3[i];
+        rates(s, delta, k4);
+        for (int i = 0; i < 4; i++) begin
+            x[i] = x[i] + H / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
+            if (noise > 0.0) x[i] = x[i] + noise * $sqrt(H / 10.0) * gauss();
+            if (x[i] > sat) x[i] = sat;
+            if (x[i] < -sat) x[i] = -sat;
+        end
+    endtask
+
+    // read settings
+    function automatic void settings();
+        void'($value$plusargs("a1=%f", a1));
+        void'($value$plusargs("a2=%f", a2));
+        void'($value$plusargs("b1=%f", b1));
+        void'($value$plusargs("b2=%f", b2));
+        void'($value$plusargs("b3=%f", b3));
+        void'($value$plusargs("eps=%f", eps));
+        void'($value$plusargs("k=%f", k_force));
+        void'($value$plusargs("x_th=%f", x_th));
+        void'($value$plusargs("p1=%f", p1));
+        void'($value$plusargs("p2=%f", p2));
+        void'($value$plusargs("p3=%f", p3));
+        void'($value$plusargs("p4=%f", p4));
+        void'($value$plusargs("noise=%f", noise));
+        void'($value$plusargs("lsb=%f", lsb));
+        void'($value$plusargs("sat=%f", sat));
+        void'($value$plusargs("kick=%f", kick));
+        void'($value$plusargs("kick_t=%f", kick_t));
+        void'($value$plusargs("samples=%d", samples));
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("hold=%d", hold));
+        void'($value$plusargs("bypass=%d", bypass));
+        void'($value$plusargs("bypass_sign=%d", bypass_sign));
+        void'($value$plusargs("bypass_code=%d", bypass_code));
+        void'($value$plusargs("bypass_frac=%d", bypass_frac));
+        void'($value$plusargs("bits=%s", bits_file));
+        void'($value$plusargs("trace=%s", trace_file));
+        if ($value$plusargs("jacobian=%f", jacobian_x1)) jacobian = 1;
+    endfunction
+
+    // numerical Jacobian of the rates on the line of equilibria
+    task automatic print_jacobian();
+        real s[4], d_plus[4], d_minus[4];
+        real step = 1e-6;
+        for (int j = 0; j < 4; j++) begin
+            for (int i = 0; i < 4; i++) s[i] = (i == 0) ? jacobian_x1 : 0.0;
+            s[j] = s[j] + step;
+            rates(s, 0.0, d_plus);
+            s[j] = s[j] - 2.0 * step;
+            rates(s, 0.0, d_minus);
+            for (int i = 0; i < 4; i++)
+                $display("jacobian %0d %0d = %.12e", i, j, (d_plus[i] - d_minus[i]) / (2.0 * step));
+        end
+    endtask
+
+    int bits_fd, trace_fd;
+    int ones[4];
+    int valid_samples;
+    real q_min, q_max, q_now, delta;
+
+    initial begin
+        settings();
+        if (jacobian != 0) begin
+            print_jacobian();
+            $finish;
+        end
+        void'($urandom(seed));
+        bits_fd = $fopen(bits_file, "w");
+        trace_fd = $fopen(trace_file, "w");
+        if (bits_fd == 0 || trace_fd == 0) $fatal(1, "cannot open output files");
+        x[0] = p1; x[1] = p2; x[2] = p3; x[3] = p4;
+        released = 1'b0;
+        t_release = 0.0;
+        q_min = 1e9; q_max = -1e9;
+        valid_samples = 0;
+        for (int i = 0; i < 4; i++) ones[i] = 0;
+        $display("model: a1=%g a2=%g b1=%g b2=%g b3=%g eps=%g k=%g x_th=%g noise=%g seed=%0d samples=%0d hold=%0d",
+                 a1, a2, b1, b2, b3, eps, k_force, x_th, noise, seed, samples, hold);
+
+        // reset two samples, then run by count
+        repeat (2) begin #5 clk = 1'b1; #5 clk = 1'b0; end
+        rst_n = 1'b1;
+        for (int n = 0; n < samples; n++) begin
+            #5 clk = 1'b1;
+            #5 clk = 1'b0;
+        end
+        $fclose(bits_fd);
+        $fclose(trace_fd);
+        $display("q_min = %.6f", q_min);
+        $display("q_max = %.6f", q_max);
+        $display("valid_samples = %0d", valid_samples);
+        for (int i = 0; i < 4; i++)
+            $display("ones%0d = %0d", i + 1, ones[i]);
+        $finish;
+    end
+
+    // integrate one sample period with the code and preset that the logic holds now
+    always @(posedge clk) begin
+        if (!rst_n) begin
+            q1 <= 1'b0; q2 <= 1'b0; q3 <= 1'b0; q4 <= 1'b0; q5 <= 1'b0;
+        end else begin
+            delta = (hold != 0) ? (sign ? 1.0 : -1.0) * real'(code) * lsb : 0.0;
+            if ((hold != 0 || !released) && preset) begin
+                x[0] = p1; x[1] = p2; x[2] = p3; x[3] = p4;
+                released = 1'b0;
+            end else begin
+                if (!released) begin
+                    released = 1'b1;
+                    t_release = $realtime;
+                end
+                for (int i = 0; i < STEPS; i++) rk4(delta);
+                if (kick_t >= 0.0 && ($realtime - t_release) == kick_t) x[0] = x[0] + kick;
+            end
+
+            q_now = q_of(x);
+            if ((hold != 0) ? valid : released) begin
+                if (q_now < q_min) q_min = q_now;
+                if (q_now > q_max) q_max = q_now;
+                valid_samples = valid_samples + 1;
+                for (int i = 0; i < 4; i++) if (x[i] > 0.0) ones[i] = ones[i] + 1;
+                $fwrite(bits_fd, "%0d%0d%0d%0d\n", x[0] > 0.0, x[1] > 0.0, x[2] > 0.0, x[3] > 0.0);
+            end
+            $fwrite(trace_fd, "%0d %.6f %.6f %.6f %.6f %.6f %0d %0d %0d %0d\n", $time / 10,
+                    x[0], x[1], x[2], x[3], q_now, sign, code, preset, valid);
+
+            q1 <= x[0] > 0.0;
+            q2 <= x[1] > 0.0;
+            q3 <= x[2] > 0.0;
+            q4 <= x[3] > 0.0;
+            q5 <= x[0] > x_th;
+        end
+    end
+
+endmodule
