@@ -26,8 +26,10 @@ signoff: logic model
 
 # build everything from source, sign off, then run the project's own tests
 check: logic model
-	$(SIGNOFF) run $(CONFIG)
-	$(PYTHON) -m pytest -q tests
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(PYTHON) -m pytest -q -rxX tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -17,12 +17,20 @@ B3 = 0.55
 PRESET = (-0.006, 0.005, 0.0, 0.0)
 PARTNER_X1 = -0.0035
 X_TH = 0.45
-STREAM_THRESHOLD = (0.0, 0.0, 0.0, 0.0)
+# stream references at the medians of the ideal chaotic orbit, so each stream is near half ones
+STREAM_THRESHOLD = (0.07, -0.03, 0.0, 0.045)
 KICK_MV = 1.0
 KICK_NS = 1.0
 KICK_AFTER_US = 5.0
 RUN_AFTER_US = 10.0
-LOGIC_RESET_US = 2.0
+LOGIC_RESET_US = 0.5
+SEARCH_RUNS = 6
+SEARCH_ROUNDS = 3
+SEARCH_FIRST = (-212.5, -127.5, -42.5, 42.5, 127.5, 212.5)
+TRIAL_US = 3.0
+RAIL_MV = 100.0
+ESCAPE_LOW = -0.15
+SETTLE_US = 1.0
 CLOCK_NS = 100.0
 C_DIFF = 0.85e-12
 LOGIC = os.path.join(ROOT, "build", "logic", "torrix_logic.so")
@@ -258,29 +266,107 @@ def release_time(folder, common):
         raise BenchError(f"the timing run printed {found[0]} as the release time")
 
 
-def run_decks(env, folder, k, b3, vcm, code):
+def settings(env, code):
     vdd = float(env["SIGNOFF_VDD"])
     bypass_lines, bypass_names = bypass(code, vdd)
     digital = [f"d_{name}" for name in bypass_names]
     din = ["d_clk", "d_rstn", "d_q5"] + digital
     dout = [f"d_c{n}" for n in range(8)] + ["d_sign", "d_preset", "d_valid"]
-    common = dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], parents=parents(),
-                  vdd=vdd, half=vdd / 2, clock=CLOCK_NS, clock_high=CLOCK_NS / 2 - 0.1,
-                  clock_delay=CLOCK_NS / 2, logic_reset=LOGIC_RESET_US,
-                  logic_reset_edge=LOGIC_RESET_US + 1e-4, bypass=bypass_lines,
-                  bypass_nodes=" ".join(bypass_names), bypass_digital=" ".join(digital),
-                  din=" ".join(reversed(din)), dout=" ".join(reversed(dout)), logic=LOGIC,
-                  kick_width=KICK_NS, stop=LOGIC_RESET_US + 6)
-    release = release_time(folder, common)
-    print(f"chaos: release at {release:.4f} us", file=sys.stderr)
-    common["stop"] = release + RUN_AFTER_US
+    return dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], parents=parents(),
+                vdd=vdd, half=vdd / 2, clock=CLOCK_NS, clock_high=CLOCK_NS / 2 - 0.1,
+                clock_delay=CLOCK_NS / 2, logic_reset=LOGIC_RESET_US,
+                logic_reset_edge=LOGIC_RESET_US + 1e-4, bypass=bypass_lines,
+                bypass_nodes=" ".join(bypass_names), bypass_digital=" ".join(digital),
+                din=" ".join(reversed(din)), dout=" ".join(reversed(dout)), logic=LOGIC,
+                kick_width=KICK_NS, stop=LOGIC_RESET_US + 6)
+
+
+def run_decks(env, k, b3, vcm, code, release, after=RUN_AFTER_US, names="abc"):
+    common = settings(env, code)
+    common["stop"] = release + after
     common["kick_time"] = release + KICK_AFTER_US
     decks = {}
     for name, preset_x1, kick in (("a", PRESET[0], 0.0), ("b", PARTNER_X1, 0.0), ("c", PRESET[0], KICK_MV)):
+        if name not in names:
+            continue
         amplitude = kick * 1e-3 * C_DIFF / (KICK_NS * 1e-9)
         decks[name] = RUN.format(name=name, sources=sources(k, b3, vcm, preset_x1), kick_amp=f"{amplitude:.6g}",
                                  **common)
     return decks
+
+
+def trial_outcome(path, vdd, trial, k, b3):
+    """Time kept from the rails after release, the lowest x1 before the escape and the settled x1 swing, in units."""
+    run = chaos.load_run(path)
+    start = chaos.release_time(run, vdd)
+    after = run["time"] > start
+    low = np.min([run[name] for name in chaos.STATE_NODES], axis=0)
+    high = np.max([run[name] for name in chaos.STATE_NODES], axis=0)
+    escaped = after & ((low < RAIL_MV * 1e-3) | (high > vdd - RAIL_MV * 1e-3))
+    preset_again = chaos.rising_edges(run["time"], run["rst"], vdd / 2)
+    ends = [run["time"][escaped][0]] if escaped.any() else []
+    ends += list(preset_again[preset_again > start])
+    kept = min([trial] + [end - start for end in ends])
+    before = after & (run["time"] <= start + kept)
+    x1 = (k * run["x1"][before] + B3 - b3) / B2
+    settled = run["time"][before] > start + SETTLE_US * 1e-6
+    swing = float(np.ptp(x1[settled])) if settled.sum() > 1 else 0.0
+    return kept, float(x1.min()), swing
+
+
+def next_codes(outcomes, trial):
+    """Codes of the next round, between the highest code that escaped low and the lowest that escaped high.
+
+    A code too low lets the oscillation grow until it escapes with a deep negative swing of x1, and a code
+    too high lets x1 run up to the positive rail without one, so the escape type brackets the codes that hold.
+    With leaky integrators the chaotic codes are the lowest that hold, and the orbit above them is periodic,
+    so once a code holds the next round closes in on the low edge.
+    """
+    held = sorted(code for code, (kept, _, _) in outcomes.items() if kept >= trial)
+    low = [code for code, (kept, lowest, _) in outcomes.items() if kept < trial and lowest < ESCAPE_LOW]
+    high = [code for code, (kept, lowest, _) in outcomes.items() if kept < trial and lowest >= ESCAPE_LOW]
+    if held:
+        below = max([code for code in low if code < held[0]], default=held[0] - 16.0)
+        above = held[0]
+    else:
+        below = max(low, default=-255.0)
+        above = min([code for code in high if code > below], default=255.0)
+    step = (above - below) / (SEARCH_RUNS + 1)
+    codes = [round(below + step * (n + 1), 2) for n in range(SEARCH_RUNS)]
+    return [code for code in codes if code not in outcomes]
+
+
+def best_code(outcomes, trial):
+    """The held code with the widest settled swing, else the code kept longest."""
+    held = [code for code, (kept, _, _) in outcomes.items() if kept >= trial]
+    if held:
+        code = max(sorted(held), key=lambda code: outcomes[code][2])
+    else:
+        code = max(sorted(outcomes), key=lambda code: outcomes[code][0])
+    return code, outcomes[code][0]
+
+
+def search(env, folder, k, b3, vcm, release):
+    """Finds the bypass code that keeps the oscillator from the rails, in rounds of parallel trials."""
+    vdd = float(env["SIGNOFF_VDD"])
+    trial = TRIAL_US * 1e-6
+    codes = list(SEARCH_FIRST)
+    outcomes = {}
+    for round_index in range(SEARCH_ROUNDS):
+        def one(code):
+            name = f"search_{round_index}_{code:+.2f}".replace(".", "p")
+            deck = run_decks(env, k, b3, vcm, code, release, after=TRIAL_US, names="a")["a"]
+            run_ngspice(deck.replace("run_a.dat", f"{name}.dat"), folder, name)
+            return code, trial_outcome(os.path.join(folder, f"{name}.dat"), vdd, trial, k, b3)
+        with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
+            for code, outcome in pool.map(one, codes):
+                outcomes[code] = outcome
+                print(f"chaos: code {code:+.2f} kept {1e6 * outcome[0]:.2f} us, lowest x1 {outcome[1]:+.3f}, "
+                      f"swing {outcome[2]:.3f}", file=sys.stderr, flush=True)
+        codes = next_codes(outcomes, trial)
+        if not codes:
+            break
+    return best_code(outcomes, trial)
 
 
 def main():
@@ -293,8 +379,12 @@ def main():
         print(f"tanh_slope_per_v = {k:.5g}")
         print(f"tanh_offset = {b3:.5g}")
         print(f"vu_mv = {1000 * B2 / k:.5g}")
-        code = 0.0
-        decks = run_decks(env, folder, k, b3, vcm, code)
+        release = release_time(folder, settings(env, 0.0))
+        print(f"chaos: release at {release:.4f} us", file=sys.stderr)
+        code, kept = search(env, folder, k, b3, vcm, release)
+        print(f"search_code = {code:.5g}")
+        print(f"search_kept_us = {1e6 * kept:.5g}")
+        decks = run_decks(env, k, b3, vcm, code, release)
         with ThreadPoolExecutor(max_workers=3) as pool:
             list(pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks))
         runs = [chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "abc"]

@@ -4,10 +4,9 @@ Torrix stream comparator offset, kickback and supply current
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 
-* clock, 10 MHz with 0.9 ns edges
-* A smooth clock avoids the pulse breakpoints, at which the PSP models stopped with a too small timestep.
-Bclk clks 0 V={vdd}*0.5*(1+tanh(40*sin(6.283185307e7*(time-50n))))
-Rclk clks clk 1k
+* clock, 10 MHz with 100 ps edges through 100 ohm as in the whole circuit
+Vclk clks 0 PULSE(0 {vdd} 50n 100p 100p 49.9n 100n)
+Rclk clks clk 100
 Cclk clk 0 20f
 
 * offset ramp, -25 mV to +25 mV and back at 0.4 mV a decision
@@ -21,10 +20,13 @@ Rrefn refs refn 1k
 XC1 vdd1 0 clk inp inn refp refn q torrix_comparator
 Cq q 0 5f
 
-* kick bench: 0.8 pF state nodes fed through 1 Mohm
-Vcmk cmk 0 0.6
-Rkp cmk kp 1meg
-Rkn cmk kn 1meg
+* kick bench: 0.8 pF state nodes fed through 1 Mohm, 20 mV above the threshold
+* A node held at the threshold left the latch near metastable, and in some mismatch samples it still
+* hung at the next clock edge, where the timestep collapsed.
+Vkp kps 0 0.61
+Vkn kns 0 0.59
+Rkp kps kp 1meg
+Rkn kns kn 1meg
 Ckp kp 0 0.8p
 Ckn kn 0 0.8p
 XC2 vdd2 0 clk kp kn refp refn qk torrix_comparator

@@ -4,10 +4,9 @@ Torrix hold comparator offset against the 180 mV threshold
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 
-* clock, 10 MHz with 0.9 ns edges
-* A smooth clock avoids the pulse breakpoints, at which the PSP models stopped with a too small timestep.
-Bclk clks 0 V={vdd}*0.5*(1+tanh(40*sin(6.283185307e7*(time-50n))))
-Rclk clks clk 1k
+* clock, 10 MHz with 100 ps edges through 100 ohm as in the whole circuit
+Vclk clks 0 PULSE(0 {vdd} 50n 100p 100p 49.9n 100n)
+Rclk clks clk 100
 Cclk clk 0 20f
 
 * offset ramp, 155 mV to 205 mV and back at 0.4 mV a decision
@@ -23,9 +22,10 @@ Rrefn refns refn 1k
 XC1 vdd1 0 clk inp inn refp refn q torrix_comparator_hold
 Cq q 0 5f
 
-* kick bench: 0.8 pF state nodes fed through 1 Mohm at the threshold
-Vkp kps 0 0.69
-Vkn kns 0 0.51
+* kick bench: 0.8 pF state nodes fed through 1 Mohm, 20 mV above the threshold
+* A node held at the threshold left the latch metastable at every decision and stalled the timestep.
+Vkp kps 0 0.70
+Vkn kns 0 0.50
 Rkp kps kp 1meg
 Rkn kns kn 1meg
 Ckp kp 0 0.8p

@@ -30,13 +30,21 @@ Rsg sgs sign 1k
 
 XDAC vdd 0 idac code0 code1 code2 code3 code4 code5 code6 code7 sign outp outn torrix_hold_dac
 
+* second copy with its outputs 100 mV higher, for the output conductance
+Iref2 vdd idac2 1u
+Vop2 outp2 0 0.7
+Von2 outn2 0 0.7
+XDAC2 vdd 0 idac2 code0 code1 code2 code3 code4 code5 code6 code7 sign outp2 outn2 torrix_hold_dac
+
 .control
 set num_threads=1
 tran 10n 20u 0 10n
 
 * differential output current per slot, on a 10 ns grid
-linearize i(Vop) i(Von)
+linearize i(Vop) i(Von) i(Vop2) i(Von2)
 let idiff = (i(Vop)-i(Von))/2
+let isum = i(Vop)+i(Von)
+let isum2 = i(Vop2)+i(Von2)
 let ip0 = mean(idiff[120,190])
 let ip1 = mean(idiff[320,390])
 let ip127 = mean(idiff[520,590])
@@ -56,9 +64,17 @@ let zero = 1e9*max(abs(ip0), abs(in0))
 let d1 = max(abs((ip1-ip0)/lsb-1), abs((in1-in0)/lsb+1))
 let d128 = max(abs((ip128-ip127)/lsb-1), abs((in128-in127)/lsb+1))
 let dnl = max(d1, d128)
+
+* conductance of the active output at full scale, either sign, and its leak in units of 1/A0 of INT4
+let gp = abs(mean(isum2[920,990])-mean(isum[920,990]))/0.1
+let gn = abs(mean(isum2[1920,1990])-mean(isum[1920,1990]))/0.1
+let gout = 1e6*max(gp, gn)
+let geps = max(gp, gn)/80e-6
 echo "full_scale_ua = $&fs"
 echo "lsb_na = $&lsbn"
 echo "zero_na = $&zero"
 echo "dnl_lsb = $&dnl"
+echo "gout_us = $&gout"
+echo "gout_eps = $&geps"
 .endc
 .end

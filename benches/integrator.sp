@@ -193,7 +193,7 @@ let gm1 = abs(real((i(vh1p)-i(vh1n))/2/(v(i1p)-v(i1n))))*1e6
 if $fu1v > 0
   let x = 1e-6*$fu1v
   echo "unity_mhz = $&x"
-  let x = -90 - $pu1v
+  let x = abs(-90 - $pu1v)
   echo "excess_phase_deg = $&x"
   echo "dc_gain_db = $a1v"
   let x = gm1
@@ -205,7 +205,7 @@ let gm2 = abs(real((i(vh2p)-i(vh2n))/2/(v(i2p)-v(i2n))))*1e6
 if $fu2v > 0
   let x = 1e-6*$fu2v
   echo "unity_mhz = $&x"
-  let x = -90 - $pu2v
+  let x = abs(-90 - $pu2v)
   echo "excess_phase_deg = $&x"
   echo "dc_gain_db = $a2v"
   let x = gm2
@@ -217,7 +217,7 @@ let gm3 = abs(real((i(vh3p)-i(vh3n))/2/(v(i3p)-v(i3n))))*1e6
 if $fu3v > 0
   let x = 1e-6*$fu3v
   echo "unity_mhz = $&x"
-  let x = -90 - $pu3v
+  let x = abs(-90 - $pu3v)
   echo "excess_phase_deg = $&x"
   echo "dc_gain_db = $a3v"
   let x = gm3
@@ -229,7 +229,7 @@ let gm4 = abs(real((i(vh4p)-i(vh4n))/2/(v(i4p)-v(i4n))))*1e6
 if $fu4v > 0
   let x = 1e-6*$fu4v
   echo "unity_mhz = $&x"
-  let x = -90 - $pu4v
+  let x = abs(-90 - $pu4v)
   echo "excess_phase_deg = $&x"
   echo "dc_gain_db = $a4v"
   let x = gm4

@@ -47,5 +47,39 @@ dc Vd1 -0.5 0.5 0.01 Vd2 -0.3 0.3 0.025
 let i1=i(vtp1)-i(vtn1)
 let id=(i(voutp)-i(voutn))/2
 wrdata multiplier.txt v(d1) v(d2) i1 id
+
+* small-signal response at x1 = 50 mV and x2 = 150 mV, at 15.9 MHz against 159 kHz
+alter @vd1[dc]=0.05
+alter @vd2[dc]=0.15
+alter @vd1[acmag]=1
+ac dec 10 159k 159meg
+let h=(i(voutp)-i(voutn))/2
+let ratio=h[20]/h[0]
+let gain_x1_ratio=mag(ratio)
+let phase_x1_deg=180/pi*cph(ratio)
+echo "gain_x1_ratio = $&gain_x1_ratio"
+echo "phase_x1_deg = $&phase_x1_deg"
+
+alter @vd1[acmag]=0
+alter @vd2[acmag]=1
+ac dec 10 159k 159meg
+let h=(i(voutp)-i(voutn))/2
+let ratio=h[20]/h[0]
+let gain_x2_ratio=mag(ratio)
+let phase_x2_deg=180/pi*cph(ratio)
+echo "gain_x2_ratio = $&gain_x2_ratio"
+echo "phase_x2_deg = $&phase_x2_deg"
+
+* output conductance of each output at 159 kHz, same input point
+alter @vd2[acmag]=0
+alter @voutp[acmag]=1
+ac dec 10 159k 159meg
+let gout_p_us=-1e6*real(i(voutp)[0])
+echo "gout_p_us = $&gout_p_us"
+alter @voutp[acmag]=0
+alter @voutn[acmag]=1
+ac dec 10 159k 159meg
+let gout_n_us=-1e6*real(i(voutn)[0])
+echo "gout_n_us = $&gout_n_us"
 .endc
 .end

@@ -1,5 +1,5 @@
 Torrix tanh cell transfer
-.param vcm=0.6 vload=0.35
+.param vcm=0.6 vload=0.44
 
 * supply and bias
 Vdd vdd 0 {vdd}

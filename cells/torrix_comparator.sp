@@ -82,4 +82,6 @@ CWia ia vss 1f
 CWib ib vss 1f
 CWq q vss 2f
 CWqb qb vss 2f
+CWns ns vss 0.5f
+CWnr nr vss 0.5f
 .ends torrix_comparator

@@ -23,20 +23,21 @@ XM4 dp inn sb vss sg13_lv_nmos w=2u l=16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * preamp loads
 * diodes in moderate inversion keep the output common mode near vdd-0.5 V
-* 12 um2 keeps their mismatch, divided by the input gm, under 0.5 mV
-XML1 dn dn vdd vdd sg13_lv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2 dp dp vdd vdd sg13_lv_pmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Their mismatch refers to the input almost one to one, because they carry the input current at a
+* similar gm/I, so they take 36 um2 (0.37 mV a device).
+XML1 dn dn vdd vdd sg13_lv_pmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XML2 dp dp vdd vdd sg13_lv_pmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * cross pair at 0.7 of the diodes raises the gain about threefold and cannot latch
-XMX1 dn dp vdd vdd sg13_lv_pmos w=1.4u l=6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-XMX2 dp dn vdd vdd sg13_lv_pmos w=1.4u l=6u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMX1 dn dp vdd vdd sg13_lv_pmos w=2.1u l=12u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMX2 dp dn vdd vdd sg13_lv_pmos w=2.1u l=12u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 * latch tail
 XMT p clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch inputs
-* 2 um2 brings their offset, divided by the preamp gain, near 1 mV
-XMI1 x dp p vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2 y dn p vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4 um2 brings their offset, divided by the preamp gain, near 0.6 mV
+XMI1 x dp p vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI2 y dn p vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * regenerative pairs
 XMN1 la lb x vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -83,4 +84,6 @@ CWia ia vss 1f
 CWib ib vss 1f
 CWq q vss 2f
 CWqb qb vss 2f
+CWns ns vss 0.5f
+CWnr nr vss 0.5f
 .ends torrix_comparator_hold

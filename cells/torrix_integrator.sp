@@ -52,8 +52,13 @@ xmcx cmx cmx vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * integration capacitor, two anti-parallel halves of 0.29 pF, with the 0.19 pF
 * differential share of the common-mode load
-xc1 outp outn cap_cmim w=14u l=14u
-xc2 outn outp cap_cmim w=14u l=14u
+* A series rppd of about 2 kOhm in each half puts a zero near the non-dominant poles. It cancels
+* their 2 to 3 degrees of lag at the unity-gain frequency, which otherwise breaks the conservation
+* of Q through INT1.
+xc1 outp ca cap_cmim w=14u l=14u
+xrc1 ca outn vss rppd w=1u l=7u b=0
+xc2 outn cb cap_cmim w=14u l=14u
+xrc2 cb outp vss rppd w=1u l=7u b=0
 * common-mode load, 0.38 pF a side
 * It keeps the CMFB crossing well below the pole of the load mirror.
 xccp outp vss cap_cmim w=16u l=16u
@@ -79,4 +84,6 @@ cwcx cmx vss 2f
 cwpc pc vss 3f
 cwta ta vss 2f
 cwtb tb vss 2f
+cwca ca vss 2f
+cwcb cb vss 2f
 .ends torrix_integrator

@@ -3,67 +3,94 @@
 
 * bias diode, 1.25 uA a finger
 Xmb ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 10 uA from ib_mul
-Xmtp tailp ibias vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ I_h = 3.75 uA
-Xmtn tailn ibias vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ I_h = 3.75 uA
+Xmtp tailp ibias vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ I_h = 5 uA
+Xmtn tailn ibias vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ I_h = 5 uA
 Xmpr pref ibias vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ 2.5 uA into the PMOS reference
 Xmcb vcp ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.25 uA for the PMOS cascode bias
 
-* PMOS reference and squarer I0 sources
-Xpr pref pref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ diode, 2.5 uA
-Xpr1 ref1 pref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0
-Xpr2 ref2 pref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0
-Xpr3 ref3 pref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0
-Xpr4 ref4 pref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0
-Xpcn vcn pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.25 uA for the NMOS cascode bias
+* PMOS reference and squarer reference sources, I0/2 each
+Xpr pref pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ diode, 2.5 uA, wide for a low drop at the slow corner
+Xpr1 ref1 pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2, 0.15 V left above the reference stack at 1.08 V
+Xpr2 ref2 pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2
+Xpr3 ref3 pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2
+Xpr4 ref4 pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2
 
 * replica squarer at zero input
-Xprr rref pref vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0 for the replica
-Xpri rin pref vdd vdd sg13_lv_pmos w=10u l=2u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ 2.5 I0, exactly its pedestal
-Xpro rout rout vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ diode, s(0)
+Xprr rref pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2 for the replica
+Xpri rin pref vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ 2.25 I0, exactly its pedestal
+Xpro rout rout vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u $ diode, 2 s(0)
 
-* sum-node pedestals, 1.75 s(0)
-* Each sum node carries s(a) + s(-a) = 2 s(0) + a^2/(8 I0). The pedestal copies 1.75 times the replica's s(0),
-* which tracks the squarers' moderate-inversion excess over corners and leaves a few hundred nA as the class-AB
-* standing current.
-Xpbp sump rout vdd vdd sg13_lv_pmos w=7u l=2u ng=4 as=1.785p ad=1.19p ps=12.54u pd=8.36u $ 1.75 s(0)
-Xpbn sumn rout vdd vdd sg13_lv_pmos w=7u l=2u ng=4 as=1.785p ad=1.19p ps=12.54u pd=8.36u $ 1.75 s(0)
+* sum-node pedestals, 3.25 s(0)
+* Each sum node carries 2 (s(a) + s(-a)) = 4 s(0) + a^2/(4 I0). The pedestal copies 1.625 times the replica
+* output, which tracks the squarers over corners and leaves delta (3.4 uA at 27 C) as the class-AB standing current.
+* delta also absorbs any shortfall of the tanh and V-I currents against the squarer pedestals, which is why it
+* falls to about 0.2 uA at the slow corner.
+Xpbp sump rout vdd vdd sg13_lv_pmos w=6.5u l=1u ng=13 as=1.19p ad=1.19p ps=11.76u pd=11.76u $ 1.625 x 2 s(0), long for matching, drain only on the sum node
+Xpbn sumn rout vdd vdd sg13_lv_pmos w=6.5u l=1u ng=13 as=1.19p ad=1.19p ps=11.76u pd=11.76u $ 1.625 x 2 s(0)
 
-* x2 voltage-to-current converter, Gm2 = 10 uS
-* Degenerating with rppd makes Gm2 track the integrators' 1/R, and the residual 2/gm is about a quarter of it.
-Xmvp dvp x2p tailp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ weak inversion, small 1/gm
-Xmvn dvn x2n tailn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ weak inversion, small 1/gm
-XRs tailp tailn vss rppd w=0.5u l=137u b=0 $ 72 kOhm, sets Gm2 = 10 uS
+* x2 voltage-to-current converter, Gm2 = 20 uS
+* Degenerating with rppd makes Gm2 track the integrators' 1/R. The capacitor across the resistor puts a zero
+* near 200 MHz that cancels the delay of the x2 path at 15.9 MHz.
+Xmvp dvp x2p tailp vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ weak inversion, small 1/gm and drain capacitance
+Xmvn dvn x2n tailn vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u $ weak inversion, small 1/gm and drain capacitance
+XRs tailp tailn vss rppd w=0.5u l=63u b=0 $ 33 kOhm, sets Gm2 = 20 uS with the residual 2/gm
+Xcs tailp tailn cap_cmim w=4u l=4u $ about 25 fF, lead zero
 
 * V-I mirrors, I_h + i2 to squarers 1 and 4, I_h - i2 to squarers 2 and 3
-Xpvp dvp dvp vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ diode, 2 to 6 uA
-Xpv1 in1 dvp vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 1
-Xpv4 in4 dvp vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 1
-Xpvn dvn dvn vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ diode, 2 to 6 uA
-Xpv2 in2 dvn vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 1
-Xpv3 in3 dvn vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 1
+Xpvp dvp dvp vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ diode, 0.3 to 10 uA, short for a fast node
+Xpv1 in1 dvp vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gain 1
+Xpv4 in4 dvp vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gain 1
+Xpvn dvn dvn vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ diode, 0.3 to 10 uA, short for a fast node
+Xpv2 in2 dvn vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gain 1
+Xpv3 in3 dvn vdd vdd sg13_lv_pmos w=1.5u l=0.25u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gain 1
 
 * cascode bias
-Xpcbd vcp vcp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, one overdrive below the mirror gate
-Xmcbd vcn vcn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, puts the cascode sources near 0.25 V
+Xpcbd vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long diode, puts the cascode sources about 0.27 V below vdd
 
-* class-AB output, gain 40 from each sum node
+* sum-node diodes, cascoded at the same drain voltage as the output devices
+* Each diode gate is fed through a resistor to a capacitor, so the sum node leads the diode current by a
+* zero near 40 MHz. This cancels most of the delay of the squarers and the output stage at 15.9 MHz.
+Xpdp xp gsp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ diode, delta to delta + 5 uA
+Xpcd sump vcp xp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode diode, density of pcp
+XRzp sump gsp vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Czp
+Xczp gsp vdd cap_cmim w=6u l=6u $ about 55 fF
+Xpdn yp gsn vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ diode, delta to delta + 5 uA
+Xpcdn sumn vcp yp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode diode, density of pcn2
+XRzn sumn gsn vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Czn
+Xczn gsn vdd cap_cmim w=6u l=6u $ about 55 fF
+
+* class-AB output, gain 8 from each sum node
 * sump carries P' + delta and sumn carries N' + delta. Each is sourced into one output and sunk from the
-* other, so i_d = 40 (P' - N') = 40 i1 i2 / (2 I0) with no standing common-mode current.
-Xpdp sump sump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, 0.25 to 2 uA
-Xpop cpp sump vdd vdd sg13_lv_pmos w=80u l=1u ng=40 as=14.28p ad=13.6p ps=98.28u pd=93.6u $ gain 40 into outp
-Xpcp outp vcp cpp vdd sg13_lv_pmos w=40u l=0.5u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u $ cascode, output conductance
-Xpxp dp2 sump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy for the NMOS side
-Xndp dp2 dp2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode
-Xnon cnn dp2 vss vss sg13_lv_nmos w=40u l=1u ng=40 as=7.14p ad=6.8p ps=56.28u pd=53.6u $ gain 40 out of outn
-Xncn outn vcn cnn vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u $ cascode, output conductance
+* other, so i_d = 8 (P' - N') = 8 i1 i2 / I0 with no standing common-mode current.
+Xpop cpp sump vdd vdd sg13_lv_pmos w=8u l=0.25u ng=16 as=1.53p ad=1.36p ps=15.12u pd=13.44u $ gain 8 into outp
+Xpcp outp vcp cpp vdd sg13_lv_pmos w=15u l=0.5u ng=15 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ cascode, 0.2 V left at outp = 0.72 V
+Xpxp zp sump vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ copy for the NMOS side
+Xpcx dp2 vcp zp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode, same drain voltage as pdp so the copy is exact
+Xndp xn dp2 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ diode
+Xncd dp2 gxn xn vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ regulated cascode diode, holds xn at the output device drain voltage
+Xnon cnn dp2 vss vss sg13_lv_nmos w=4u l=0.25u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u $ gain 8 out of outn
+Xncn outn gnn cnn vss sg13_lv_nmos w=7.5u l=1u ng=5 as=1.53p ad=1.53p ps=11.04u pd=11.04u $ regulated cascode, output conductance
 
-Xpdn sumn sumn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, 0.25 to 2 uA
-Xpon cpn sumn vdd vdd sg13_lv_pmos w=80u l=1u ng=40 as=14.28p ad=13.6p ps=98.28u pd=93.6u $ gain 40 into outn
-Xpcn2 outn vcp cpn vdd sg13_lv_pmos w=40u l=0.5u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u $ cascode, output conductance
-Xpxn dn2 sumn vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy for the NMOS side
-Xndn dn2 dn2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode
-Xnop cnp dn2 vss vss sg13_lv_nmos w=40u l=1u ng=40 as=7.14p ad=6.8p ps=56.28u pd=53.6u $ gain 40 out of outp
-Xncp outp vcn cnp vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u $ cascode, output conductance
+Xpon cpn sumn vdd vdd sg13_lv_pmos w=8u l=0.25u ng=16 as=1.53p ad=1.36p ps=15.12u pd=13.44u $ gain 8 into outn
+Xpcn2 outn vcp cpn vdd sg13_lv_pmos w=15u l=0.5u ng=15 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ cascode, 0.2 V left at outn = 0.72 V
+Xpxn zn sumn vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ copy for the NMOS side
+Xpcxn dn2 vcp zn vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode, same drain voltage as pdn so the copy is exact
+Xndn yn dn2 vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ diode
+Xncdn dn2 gyn yn vss sg13_lv_nmos w=0.5u l=0.25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ regulated cascode diode, holds yn at the output device drain voltage
+Xnop cnp dn2 vss vss sg13_lv_nmos w=4u l=0.25u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u $ gain 8 out of outp
+Xncp outp gnp cnp vss sg13_lv_nmos w=7.5u l=1u ng=5 as=1.53p ad=1.53p ps=11.04u pd=11.04u $ regulated cascode, output conductance
+
+* NMOS cascode boosters, 1.25 uA each
+* The output NMOS cascodes and the diode-side cascodes use the same booster, so the drains of the diode and of
+* the gain-8 device sit at the same gate-source drop and the mirror ratio holds over corners.
+Xbxn gxn xn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ booster, gain about 20
+Xlxn gxn pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load, 1.25 uA
+Xbyn gyn yn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ booster
+Xlyn gyn pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load, 1.25 uA
+Xbnp gnp cnp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ booster
+Xlnp gnp pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load, 1.25 uA
+Xbnn gnn cnn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ booster
+Xlnn gnn pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ load, 1.25 uA
 
 * wire loads
 Cw1 sump vss 5f
@@ -75,4 +102,22 @@ Cw6 tailn vss 3f
 Cw7 dp2 vss 2f
 Cw8 dn2 vss 2f
 Cw9 pref vss 5f
+Cw10 xp vss 2f
+Cw11 yp vss 2f
+Cw12 gsp vss 2f
+Cw13 gsn vss 2f
+Cw14 cpp vss 3f
+Cw15 cpn vss 3f
+Cw16 zp vss 2f
+Cw17 zn vss 2f
+Cw18 xn vss 2f
+Cw19 yn vss 2f
+Cw20 cnp vss 3f
+Cw21 cnn vss 3f
+Cw22 gxn vss 2f
+Cw23 gyn vss 2f
+Cw24 gnp vss 2f
+Cw25 gnn vss 2f
+Cw26 vcp vss 5f
+Cw27 rout vss 4f
 .ends torrix_mixer

@@ -1,21 +1,22 @@
 * Torrix current squarer
 .subckt torrix_squarer vdd vss in out iref
 
-* reference stack, V_B at iref is two gate-source drops at I0
-* The top devices (mn3, mn2) are 0.7 times as wide as the bottom ones because their sources sit one
-* gate-source drop above vss, and the narrower top device offsets the body effect in the loop.
-Xmn3 iref iref mid vss sg13_lv_nmos w=2.8u l=4u ng=2 as=0.952p ad=0.476p ps=6.96u pd=3.48u $ top of the reference loop, body effect
-Xmn4 mid mid vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0 = 2.5 uA, W/L 1 keeps the loop near square law
+* reference stack at I0/2, V_B at iref is two gate-source drops at the density of I0
+* Every device uses 0.5 um fingers of L = 1 um, so the narrow-width and halo shifts are common to the loop.
+Xmn3 iref iref mid vss sg13_lv_nmos w=1u l=1u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ top of the reference loop, 2.5 uA
+Xmn4 mid mid vss vss sg13_lv_nmos w=1u l=1u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ half of mn1, so I0 = 5 uA costs 2.5 uA here
 
 * signal loop, i_ob through mn2 and i_ob + i_ib through mn1
-Xmn2 vdd iref in vss sg13_lv_nmos w=2.8u l=4u ng=2 as=0.952p ad=0.476p ps=6.96u pd=3.48u $ drain at vdd keeps it saturated at 1.08 V
-Xmn1 in in vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ matches mn4
+* mn2 is 0.75 of the width that matches the density of mn3, which trims i_ob at zero input to I0. Its drain
+* sits at vdd while mn3 has its drain at iref, and the higher drain voltage raises the current of a short device.
+Xmn2 vdd iref in vss sg13_lv_nmos w=1.5u l=1u ng=3 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ trimmed for i_ob(0) = I0, squarer error below 3.3 % at the three corners
+Xmn1 in in vss vss sg13_lv_nmos w=2u l=1u ng=4 as=0.51p ad=0.34p ps=5.04u pd=3.36u $ W/L = 2 keeps the loop near square law at 5 uA
 
-* input pedestal, 2.5 I0 from the reference diode
-Xmped in mid vss vss sg13_lv_nmos w=10u l=4u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ I0 + I_h, the DC of the two summed input copies
+* input pedestal, 2.25 I0 from the reference diode
+Xmped in mid vss vss sg13_lv_nmos w=4.5u l=1u ng=9 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ I_T + I_h = 11.25 uA, the DC of the two summed input copies
 
-* output mirror, i_ob + i_ib
-Xmout out in vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ copy of mn1
+* output mirror, 2 (i_ob + i_ib)
+Xmout out in vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u $ gain 2 halves the gain needed after the sum nodes
 
 * wire loads
 Cw1 iref vss 3f

@@ -3,25 +3,29 @@
 
 * bias diode and tail
 Xmb ibias ibias vss vss sg13_lv_nmos w=64u l=4u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u $ 10 uA, wide so the tail copy needs little headroom
-Xmt tail ibias vss vss sg13_lv_nmos w=16u l=4u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ 2.5 uA tail, long because the tail node moves 0.15 V
+Xmt tail ibias vss vss sg13_lv_nmos w=40u l=4u ng=10 as=8.16p ad=6.8p ps=52.08u pd=43.4u $ 6.25 uA tail, sets the squarer input swing I_T*y
 
 * input stacks, input device over a diode
-* Both devices of a side run in weak inversion, so the slope is 1/(2n(n+1)UT), about 6.6 /V at 27 C, with
-* an exact tanh shape. The x1n side is 3.5 times the x1p side in both devices, so the offset is set by the
-* area ratio alone and holds over temperature. The ratio is 3.5 rather than e^(2 b3) = 3 because the unequal
-* drain voltages of the two sides take about 0.07 off b3 through the output conductance of the input devices.
-Xm1p dp x1p ap vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ two fingers, weak inversion at 0.6 uA
+* Both devices of a side run in weak inversion, so the slope is near 1/(2n(n+1)UT) with an exact tanh shape.
+* The x1n side is 3.5 times the x1p side in both devices, so the offset b3 is set by the area ratio.
+Xm1p dp x1p ap vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ weak inversion at 1.5 uA, L = 1 keeps the halo threshold low for headroom
 Xm3p ap ap tail vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u $ log element, matches m1p
 Xm1n dn x1n an vss sg13_lv_nmos w=70u l=1u ng=7 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ seven fingers, ratio 3.5 sets b3
 Xm3n an an tail vss sg13_lv_nmos w=70u l=1u ng=7 as=13.6p ad=13.6p ps=82.72u pd=82.72u $ seven fingers, ratio 3.5 sets b3
 
 * output mirrors, two copies of each side at gain 2
-Xpdp dp dp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, 0 to 2.5 uA
-Xpp1 tp1 dp vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 2, I0(1+y)
-Xpp2 tp2 dp vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 2, I0(1+y)
-Xpdn dn dn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, 0 to 2.5 uA
-Xpn1 tn1 dn vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 2, I0(1-y)
-Xpn2 tn2 dn vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ gain 2, I0(1-y)
+* Each diode gate is fed through a resistor to a capacitor. The gate lags the drain, so the drain voltage and
+* the copies lead, which cancels part of the delay of the stack and mirrors at 15.9 MHz (zero near 100 MHz).
+Xpdp dp gdp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, short for a fast node at 0 to 6 uA
+Xpp1 tp1 dp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ gain 2, I_T(1+y)
+Xpp2 tp2 dp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ gain 2, I_T(1+y)
+Xpdn dn gdn vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, short for a fast node at 0 to 6 uA
+Xpn1 tn1 dn vdd vdd sg13_lv_pmos w=2u l=0.25u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ gain 2, I_T(1-y)
+Xpn2 tn2 dn vdd vdd sg13_lv_pmos w=2u l=0.25u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ gain 2, I_T(1-y)
+XRtp dp gdp vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Ctp
+XRtn dn gdn vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Ctn
+Xctp gdp vdd cap_cmim w=3.5u l=3.5u $ about 20 fF
+Xctn gdn vdd cap_cmim w=3.5u l=3.5u $ about 20 fF
 
 * wire loads
 Cw1 tail vss 3f
@@ -29,4 +33,6 @@ Cw2 ap vss 2f
 Cw3 an vss 2f
 Cw4 dp vss 4f
 Cw5 dn vss 4f
+Cw6 gdp vss 2f
+Cw7 gdn vss 2f
 .ends torrix_tanh

@@ -21,17 +21,17 @@ First review
      - Static offsets drift Q at K = o_x4 + a1·o2 + a2·o3 + 0.5·o1. A 2 mV input offset of INT2 alone moves Q out of the chaotic band in about 40 units, far beyond a ±40 nA hold DAC.
      - serious
      - Offset budget of 1 mV sigma a transconductor, hold DAC of ±0.6 uA with 8 bits and sign, start-up search before any bit counts.
-     - DAC bench (``dac``). ``function_mismatch`` is open. The search is run on the model only.
+     - DAC bench (``dac``). Model tests of the search at K = ±4 sigma. ``function_mismatch`` is open, and on transistors the chaos bench finds each code by parallel bypass trials, because the search takes about 2,000 samples.
    * - R2
      - An integral-only hold loop has no damping but the leak, so Q oscillates and escapes after 8,000 to 25,000 units.
      - serious
      - Proportional-integral tracking, gains chosen on the model.
-     - Model tests of the hold (``tests/test_hold.py``, ``tests/test_model.py``).
+     - Model tests of the hold (``tests/test_hold.py``, ``tests/test_model.py``). Four hold cases still fail and are listed as open.
    * - R3
      - The hold threshold had no error budget. A CMP5 offset of -12 mV sets Q in the quasi-periodic region, +16 mV lets the trajectory escape.
      - serious
      - x_th derived from the measured tanh slope, CMP5 sized for 2 mV sigma, threshold error within ±0.02 units at 3 sigma.
-     - ``comparator_hold`` bench with the project row ``cmp5_offset``.
+     - ``comparator_hold`` bench with the project row ``cmp5_offset`` (1.68 mV sigma over 30 samples at tt).
    * - R4
      - The chaos figures passed on runs that had lost chaos, and the autocorrelation test of the agreement bench rejected the ideal orbit.
      - serious
@@ -45,7 +45,7 @@ First review
    * - R6
      - The zero-input output of s(i1+i2) - s(i1) - s(i2) + s(0) is a difference of four currents near I0, scaled up about 24 times.
      - serious
-     - Balanced quarter-square form (see S2) with a replica squarer that sets the pedestal.
+     - Balanced form (see S2) with a replica squarer that sets the pedestal.
      - ``multiplier`` bench with the project rows ``multiplier_zero`` and ``multiplier_gain``.
    * - R7
      - The candidate preset x1 = -0.01 lay 0.0011 in Q from periodic windows.
@@ -63,40 +63,40 @@ Second review
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 38 8 28 20
+   :widths: 6 34 8 30 22
 
    * - ID
      - Failing case
      - Severity
-     - Fix
+     - Fix and status
      - Covered by
    * - S1
-     - Thermal noise of the five transconductors random-walks Q by about 0.0015 a sample, so Q can leave the band between two CMP5 exceedances. Transients in ngspice are noiseless.
+     - Thermal noise of the five transconductors random-walks Q by about 0.0015 a sample, so Q can leave the band between two CMP5 exceedances. Transients in ngspice are noiseless, and the model had no noise.
      - serious
-     - The model adds a noise step to each state, sized from the transconductors' output noise. Measured integrator output noise is 2.1 pA/√Hz at 10 MHz (``.noise``, estimate).
-     - Model hold test with noise. No transistor run contains noise.
+     - Open. The model now adds a seeded noise step of 0.0008 units a sample to every state. With it the hold loses the band in the model hold test, so the loop needs more information than exceedances at 1/32 give.
+     - Model hold test with noise, listed as a miss. No transistor run contains noise.
    * - S2
-     - The form s(i1+i2) - s(i1) - s(i2) + s(0) cancels only common errors, so 0.5 % random error in each path leaves about 1.2 uA at x4.
+     - The form s(i1+i2) - s(i1) - s(i2) + s(0) cancels only common errors, so 0.5 % random error in each path leaves about 1.2 uA at x4, beyond the hold DAC.
      - serious
-     - Balanced form s(i1+i2) + s(-i1-i2) - s(i1-i2) - s(i2-i1) = i1·i2/(2·I0), which cancels every squarer's constant and linear terms.
-     - ``multiplier`` bench. Its zero-input row with mismatch is still open.
+     - Open. The multiplier uses the balanced form s(i1+i2) + s(-i1-i2) - s(i1-i2) - s(i2-i1) = i1·i2/(2·I0) with a replica squarer, but pedestal and mirror mismatch still leave 0.036 to 0.28 units at zero input.
+     - Project row ``multiplier_zero`` with 30 mismatch samples, open.
    * - S3
      - After an escape to the rails the states stay clipped, CMP5 reads 1 forever, and SHIFT-XOR hides the constant raw stream.
      - serious
-     - The hold controller restarts the preset and the search after 16 consecutive exceedances and drops ``valid`` meanwhile.
-     - Model test of a forced escape. No transistor run starts from an escape.
+     - Fixed in the controller. After 16 consecutive exceedances it drops ``valid``, presets the states and searches again.
+     - Model test of a forced escape. The chaos bench counts such restarts on transistors. No transistor run starts from an escape, and the post-processor is not built.
    * - S4
      - Successive approximation cannot tell a code that is too high from one that is too low, because both trials escape to the positive rail.
      - serious
-     - Sweep from the code that forces Q down, stop at the first trial without an escape.
-     - Model test of the search at K = ±4 sigma.
+     - Fixed. The search sweeps up from the code that forces Q down and stops at the first trial without an escape.
+     - Model tests of the search at K = ±4 sigma.
    * - S5
-     - Three degrees of excess phase lowers the effective damping by about a third and breaks the conservation of Q.
+     - Three degrees of excess phase raise the growth rate at x1 = 0 as if a2 were a third lower, and lag at INT1 breaks the conservation of Q.
      - serious
-     - Measured excess phase stays below 3 degrees. The lag is not cancelled yet, and the model does not contain it.
-     - ``integrator`` bench. The model part is open.
+     - Fixed in the circuit. A rppd in series with each integrating capacitor cancels most of the lag (0.07 to 0.40 degrees at tt). The model does not carry the remaining phase or the multiplier's delay yet.
+     - ``integrator`` bench and ``chaos`` bench. The model part is open.
    * - S6
-     - One DAC step (7e-5 units) cannot hold Q for 10 us, and nothing finds a code for a mismatch sample.
+     - One DAC step (7e-5 units) cannot hold Q for 10 us, and nothing finds the code of a corner or a mismatch sample.
      - serious
-     - Eight fractional code bits applied by first-order sigma-delta at the comparator clock, on the tracking accumulator and the bypass input.
-     - Model hold test. A code search per corner and sample on transistors is open.
+     - Fixed. Eight fractional code bits are applied by first-order sigma-delta at the comparator clock, on the tracking accumulator and on the bypass input. The chaos bench finds the code of each corner and sample by rounds of parallel bypass trials.
+     - ``chaos`` bench at every corner and sample. Bench search tests (``tests/test_chaos_search.py``).

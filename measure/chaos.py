@@ -50,7 +50,13 @@ def release_time(run, vdd):
     edges = falling_edges(run["time"], run["rst"], vdd / 2)
     if len(edges) == 0:
         raise MeasureError("rst never falls, so the states were never released")
-    return edges[-1]
+    return edges[0]
+
+
+def restarts(run, vdd, start):
+    """Presets applied again by the hold after the release, each one an escape it saw."""
+    edges = rising_edges(run["time"], run["rst"], vdd / 2)
+    return int(np.sum(edges > start))
 
 
 def sample_bits(run, vdd, start, count, delay):
@@ -144,6 +150,7 @@ def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
                                 late_ratio(run_b, starts[1], stop, late)),
         "kick_separation": ratio,
         "x1_swing_mv": 1e3 * swing(run_a["x1"][keep]),
+        "restarts": sum(restarts(run, vdd, s) for run, s in zip(runs, starts)),
     }
     for name in STREAMS:
         result[f"ones_{name}"] = ones[name]

@@ -3,13 +3,15 @@
 module torrix_model #(
     parameter int KP_HIT = 31 * 1024,
     parameter int KI_HIT = 31 * 20,
-    parameter int SEARCH_BIAS = 1 << 5
+    parameter int SEARCH_BIAS = 1 << 6
 );
 
     // coefficients and run settings, each overridable by a plusarg of the same name
     real a1 = 1.0, a2 = 0.52, b1 = 2.0, b2 = 2.5, b3 = 0.55;
-    real eps = 0.0;             // leak on every state
+    real eps[4] = '{0.0, 0.0, 0.0, 0.0};  // leak of each integrator, 1/A0
     real k_force = 0.0;         // static forcing K into the x4 rate
+    real k_step = 0.0;          // step added to K at k_step_at
+    int  k_step_at = -1;        // sample of the K step, counted from the reset release
     real x_th = 0.45;           // hold threshold
     real p1 = -0.006, p2 = 0.005, p3 = 0.0, p4 = 0.0;
     real noise = 0.0;           // rms state noise per 10 units
@@ -33,6 +35,9 @@ module torrix_model #(
     real x[4];
     real t_release;
     logic released;
+    longint unsigned rng_state;
+    int sample_count;
+    int first_valid;
 
     // clock and logic
     logic clk = 1'b0;
@@ -50,10 +55,10 @@ module torrix_model #(
 
     // state equations
     function automatic void rates(input real s[4], input real delta, output real d[4]);
-        d[0] = s[1] - eps * s[0];
-        d[1] = s[2] - eps * s[1];
-        d[2] = s[3] - eps * s[2];
-        d[3] = -a1 * s[2] - a2 * s[3] + b1 * s[1] * $tanh(b2 * s[0] - b3) + delta + k_force - eps * s[3];
+        d[0] = s[1] - eps[0] * s[0];
+        d[1] = s[2] - eps[1] * s[1];
+        d[2] = s[3] - eps[2] * s[2];
+        d[3] = -a1 * s[2] - a2 * s[3] + b1 * s[1] * $tanh(b2 * s[0] - b3) + delta + k_force - eps[3] * s[3];
     endfunction
 
     // conserved quantity
@@ -65,11 +70,20 @@ module torrix_model #(
         return s[3] + a1 * s[1] + a2 * s[2] - (b1 / b2) * lncosh;
     endfunction
 
+    // uniform draw in [0, 1) by xorshift64*
+    // The generator is the model's own, so that +seed fixes the noise in every simulator and process.
+    function automatic real uniform();
+        rng_state ^= rng_state >> 12;
+        rng_state ^= rng_state << 25;
+        rng_state ^= rng_state >> 27;
+        return real'((rng_state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
+    endfunction
+
     // Gaussian draw by Box-Muller
     function automatic real gauss();
         real u1, u2;
-        u1 = (real'($urandom) + 1.0) / 4294967297.0;
-        u2 = real'($urandom) / 4294967296.0;
+        u1 = 1.0 - uniform();
+        u2 = uniform();
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
@@ -98,8 +112,14 @@ module torrix_model #(
         void'($value$plusargs("b1=%f", b1));
         void'($value$plusargs("b2=%f", b2));
         void'($value$plusargs("b3=%f", b3));
-        void'($value$plusargs("eps=%f", eps));
+        if ($value$plusargs("eps=%f", eps[0])) for (int i = 1; i < 4; i++) eps[i] = eps[0];
+        void'($value$plusargs("eps1=%f", eps[0]));
+        void'($value$plusargs("eps2=%f", eps[1]));
+        void'($value$plusargs("eps3=%f", eps[2]));
+        void'($value$plusargs("eps4=%f", eps[3]));
         void'($value$plusargs("k=%f", k_force));
+        void'($value$plusargs("k_step=%f", k_step));
+        void'($value$plusargs("k_step_at=%d", k_step_at));
         void'($value$plusargs("x_th=%f", x_th));
         void'($value$plusargs("p1=%f", p1));
         void'($value$plusargs("p2=%f", p2));
@@ -148,7 +168,8 @@ module torrix_model #(
             print_jacobian();
             $finish;
         end
-        void'($urandom(seed));
+        rng_state = 64'h9E3779B97F4A7C15 ^ 64'(seed);
+        repeat (8) void'(uniform());
         bits_fd = $fopen(bits_file, "w");
         trace_fd = $fopen(trace_file, "w");
         if (bits_fd == 0 || trace_fd == 0) $fatal(1, "cannot open output files");
@@ -157,9 +178,11 @@ module torrix_model #(
         t_release = 0.0;
         q_min = 1e9; q_max = -1e9;
         valid_samples = 0;
+        sample_count = 0;
+        first_valid = -1;
         for (int i = 0; i < 4; i++) ones[i] = 0;
-        $display("model: a1=%g a2=%g b1=%g b2=%g b3=%g eps=%g k=%g x_th=%g noise=%g seed=%0d samples=%0d hold=%0d",
-                 a1, a2, b1, b2, b3, eps, k_force, x_th, noise, seed, samples, hold);
+        $display("model: a1=%g a2=%g b1=%g b2=%g b3=%g eps=%g,%g,%g,%g k=%g x_th=%g noise=%g seed=%0d samples=%0d hold=%0d",
+                 a1, a2, b1, b2, b3, eps[0], eps[1], eps[2], eps[3], k_force, x_th, noise, seed, samples, hold);
 
         // reset two samples, then run by count
         repeat (2) begin #5 clk = 1'b1; #5 clk = 1'b0; end
@@ -173,6 +196,7 @@ module torrix_model #(
         $display("q_min = %.6f", q_min);
         $display("q_max = %.6f", q_max);
         $display("valid_samples = %0d", valid_samples);
+        $display("first_valid = %0d", first_valid);
         for (int i = 0; i < 4; i++)
             $display("ones%0d = %0d", i + 1, ones[i]);
         $finish;
@@ -183,6 +207,9 @@ module torrix_model #(
         if (!rst_n) begin
             q1 <= 1'b0; q2 <= 1'b0; q3 <= 1'b0; q4 <= 1'b0; q5 <= 1'b0;
         end else begin
+            sample_count = sample_count + 1;
+            if (sample_count == k_step_at) k_force = k_force + k_step;
+            if (valid && first_valid < 0) first_valid = sample_count;
             delta = (hold != 0) ? (sign ? 1.0 : -1.0) * real'(code) * lsb : 0.0;
             if ((hold != 0 || !released) && preset) begin
                 x[0] = p1; x[1] = p2; x[2] = p3; x[3] = p4;

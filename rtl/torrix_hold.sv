@@ -10,8 +10,10 @@ module torrix_hold #(
     parameter int TRIAL0 = 20,  parameter int STEP0 = 8 << 8,
     parameter int TRIAL1 = 100, parameter int STEP1 = 1 << 8,
     parameter int TRIAL2 = 300, parameter int STEP2 = 1 << 4,
-    // added to the search result, because the sweep stops at the escape edge below the band centre
-    parameter int SEARCH_BIAS = 1 << 5,
+    // added to the search result, 1/4 LSB
+    // The last trial accepts a code that lets Q settle near -0.133 without an escape, so the sweep
+    // stops below the band; 1/8 LSB left the tracking to start there, and 1/2 LSB overshoots at eps = 0.
+    parameter int SEARCH_BIAS = 1 << 6,
     // tracking gains in 2^-16 LSB for an exceedance, the miss gain is 1/31 of it
     parameter int KP_HIT = 31 * 1024,
     parameter int KI_HIT = 31 * 20

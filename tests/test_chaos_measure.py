@@ -158,3 +158,15 @@ def test_command_line_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "active_streams = 4" in printed
     assert "t_div_us = 2" in printed
+
+
+def test_restart_counted_from_first_release():
+    print("a run whose hold presets the states again at 8 us")
+    runs = [make_run(base), make_run(base), make_run(kicked(6.5e-6, 0.1))]
+    runs[0]["rst"] = np.where((runs[0]["time"] < RELEASE) | ((runs[0]["time"] > 8e-6) & (runs[0]["time"] < 8.5e-6)),
+                              VDD, 0.0)
+    result = measure(runs)
+    assert result["restarts"] == 1
+    assert result["kick_separation"] > 0.3
+    clean = measure([make_run(base), make_run(base), make_run(kicked(6.5e-6, 0.1))])
+    assert clean["restarts"] == 0
