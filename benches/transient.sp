@@ -34,8 +34,8 @@ xdut vdd 0 clk rst pre pre p2p p2n pre pre pre pre
 set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) i(vdd)
 tran 0.5n 10u
-meas tran idd_ua avg i(vdd) from=2u to=10u
-let x = -1e6 * idd_ua
+meas tran idd_avg avg i(vdd) from=2u to=10u
+let x = -1e6 * idd_avg
 echo "idd_ua = $&x"
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 meas tran x1_max max x1 from=1u to=10u

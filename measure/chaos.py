@@ -8,6 +8,7 @@ import numpy as np
 STATE_NODES = ["x1p", "x1n", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n"]
 STREAMS = ["q1", "q2", "q3", "q4"]
 COLUMNS = ["time", "x1"] + STATE_NODES + STREAMS + ["clk", "rst", "idd"]
+RAIL_MARGIN = 0.1
 
 
 class MeasureError(Exception):
@@ -113,8 +114,10 @@ def late_ratio(run, start, stop, late):
     return tail / whole
 
 
-def rail_margin(run, vdd, start):
+def rail_margin(run, vdd, start, stop=None):
     keep = run["time"] >= start
+    if stop is not None:
+        keep &= run["time"] <= stop
     low = min(run[name][keep].min() for name in STATE_NODES)
     high = max(run[name][keep].max() for name in STATE_NODES)
     return min(low, vdd - high)
@@ -129,8 +132,17 @@ def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
     if kick + span > stop + 1e-12:
         raise MeasureError("the runs end before the kick window closes")
 
+    # A twin that escaped or was preset again separates for the wrong reason, so it counts only if
+    # runs A and C stay off the rails and keep their release until the kick window closes.
     ratio = separation_ratio(run_a, run_c, start, stop, kick, span)
-    chaotic = ratio >= 0.3
+    held = True
+    for run, release in ((run_a, starts[0]), (run_c, starts[2])):
+        presets = rising_edges(run["time"], run["rst"], vdd / 2)
+        if np.any((presets > release) & (presets <= kick + span)):
+            held = False
+        if rail_margin(run, vdd, release, kick + span) < RAIL_MARGIN:
+            held = False
+    chaotic = ratio >= 0.3 and held
     bits = sample_bits(run_a, vdd, start, bit_count, bit_delay)
     ones = {name: int(bits[name].sum()) for name in STREAMS}
     active = sum(1 for name in STREAMS if 0.2 * bit_count <= ones[name] <= 0.8 * bit_count)

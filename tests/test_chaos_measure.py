@@ -170,3 +170,32 @@ def test_restart_counted_from_first_release():
     assert result["kick_separation"] > 0.3
     clean = measure([make_run(base), make_run(base), make_run(kicked(6.5e-6, 0.1))])
     assert clean["restarts"] == 0
+
+
+def test_twin_that_hits_a_rail_does_not_count():
+    print("run C at a rail inside the kick window, then run A at a rail")
+    railed = {"x1p": (0.02, 0.6)}
+    result = measure([make_run(base), make_run(diverging(3e-6)), make_run(kicked(6e-6, 0.1), levels=railed)])
+    assert result["kick_separation"] > 0.3
+    assert result["active_streams"] == 0
+    result = measure([make_run(base, levels=railed), make_run(diverging(3e-6)), make_run(kicked(6e-6, 0.1))])
+    assert result["active_streams"] == 0
+
+
+def test_rail_in_run_b_leaves_the_count():
+    print("only run B near a rail")
+    railed = {"x1p": (0.02, 0.6)}
+    result = measure([make_run(base), make_run(diverging(3e-6), levels=railed), make_run(kicked(6e-6, 0.1))])
+    assert result["active_streams"] == 4
+    assert result["rail_margin_mv"] == pytest.approx(20, abs=1)
+
+
+def test_preset_inside_or_after_the_kick_window():
+    print("run A preset again at 8 us (inside the window) and at 10 us (after it)")
+    for again, expected in ((8e-6, 0), (10e-6, 4)):
+        runs = [make_run(base), make_run(diverging(3e-6)), make_run(kicked(6e-6, 0.1))]
+        time = runs[0]["time"]
+        runs[0]["rst"] = np.where((time < RELEASE) | ((time > again) & (time < again + 0.5e-6)), VDD, 0.0)
+        result = measure(runs)
+        assert result["restarts"] == 1
+        assert result["active_streams"] == expected

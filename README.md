@@ -63,7 +63,16 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus
 
 While you work on one block, run its bench alone, for example `signoff sim signoff/torrix.toml integrator --corner slow --samples 0`.
 
-RUN_TIMES
+## Run times
+
+| Run | Wall time | Conditions |
+|---|---|---|
+| One 10 us whole-circuit transient at the slow corner (`signoff sim signoff/torrix.toml transient --corner slow --samples 0`) | 3 min 42 s | schematic, one ngspice thread, nothing else running |
+| Chaos bench at tt (`make`), 18 search trials and runs A to C | 15 min 45 s | six ngspice threads |
+| Chaos bench at slow and at fast, run side by side | 23 min 12 s and 21 min 42 s | twelve ngspice threads on eight cores |
+| Whole sign-off, `signoff run signoff/torrix.toml` | SIGNOFF_TIME | SIGNOFF_CONDITIONS |
+
+The whole sign-off runs the chaos bench seven times (three corners and four mismatch samples), so it takes well over the 30 minutes that CI aims at.
 
 ## Layout of the repository
 
