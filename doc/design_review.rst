@@ -78,7 +78,7 @@ Second review
    * - S2
      - The form s(i1+i2) - s(i1) - s(i2) + s(0) cancels only common errors, so 0.5 % random error in each path leaves about 1.2 uA at x4, beyond the hold DAC.
      - serious
-     - Open. The multiplier uses the balanced form s(i1+i2) + s(-i1-i2) - s(i1-i2) - s(i2-i1) = i1·i2/(2·I0) with a replica squarer, but pedestal and mirror mismatch still leave 0.036 to 0.28 units at zero input.
+     - Open. The multiplier uses the balanced form s(i1+i2) + s(-i1-i2) - s(i1-i2) - s(i2-i1) = i1·i2/(2·I0) with a replica squarer, but pedestal and mirror mismatch still leave 0.036 to 0.65 units at zero input over 30 samples.
      - Project row ``multiplier_zero`` with 30 mismatch samples, open.
    * - S3
      - After an escape to the rails the states stay clipped, CMP5 reads 1 forever, and SHIFT-XOR hides the constant raw stream.
