@@ -28,7 +28,6 @@ SEARCH_RUNS = 6
 SEARCH_ROUNDS = 3
 SEARCH_FIRST = (-212.5, -127.5, -42.5, 42.5, 127.5, 212.5)
 TRIAL_US = 3.0
-RAIL_MV = 100.0
 ESCAPE_LOW = -0.15
 SETTLE_US = 1.0
 CLOCK_NS = 100.0
@@ -296,13 +295,13 @@ def run_decks(env, k, b3, vcm, code, release, after=RUN_AFTER_US, names="abc"):
 
 
 def trial_outcome(path, vdd, trial, k, b3):
-    """Time kept from the rails after release, the lowest x1 before the escape and the settled x1 swing, in units."""
+    """Time kept off the rails after release, the lowest x1 before the escape and the settled x1 swing, in units."""
     run = chaos.load_run(path)
     start = chaos.release_time(run, vdd)
     after = run["time"] > start
     low = np.min([run[name] for name in chaos.STATE_NODES], axis=0)
     high = np.max([run[name] for name in chaos.STATE_NODES], axis=0)
-    escaped = after & ((low < RAIL_MV * 1e-3) | (high > vdd - RAIL_MV * 1e-3))
+    escaped = after & ((low < chaos.RAIL_MARGIN) | (high > vdd - chaos.RAIL_MARGIN))
     preset_again = chaos.rising_edges(run["time"], run["rst"], vdd / 2)
     ends = [run["time"][escaped][0]] if escaped.any() else []
     ends += list(preset_again[preset_again > start])

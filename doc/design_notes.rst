@@ -54,6 +54,21 @@ Pedestal mirror low at the slow corner
 Booster gain
    The NMOS output gain came out 10 instead of 7, because the booster load was mirrored from a reference diode of another length. The load now matches the diode's length and finger width.
 
+Comparators and hold
+--------------------
+
+Timestep too small in comparator mismatch samples
+   In the comparator benches, 2 of 30 mismatch samples stopped with "timestep too small" at the clock node. The kickback comparator's inputs sat exactly on its threshold, so its latch was close to metastable at every decision, and in some samples it still hung at the next clock edge. Its inputs now sit 20 mV off the threshold. The clock is a pulse with 100 ps edges through 100 Ohm, as in the whole circuit, and the output latch carries its wire loads. Those two changes alone did not fix it.
+
+CMP5 offset above its budget
+   CMP5 reached 2.04 mV sigma, because its PMOS loads and cross pair run at about the same gm/I as the input pair, so their mismatch counts almost fully at the input. Longer loads and cross pair and wider latch inputs bring it to 1.68 mV.
+
+Model noise not following the seed
+   The model's noise drew from the simulator's own random generator rather than the one that +seed sets, so two runs with one seed differed. It now uses its own seeded generator, and a test checks seed repeatability and that the noise reaches all four states.
+
+Search result below the band
+   The last search trial accepts a code at which Q settles near -0.133 without an escape, so the sweep stops below the band. The bias added to the result is now 1/4 LSB. 1/8 LSB left tracking to start below the band, and 1/2 LSB overshoots with no leak.
+
 Whole circuit
 -------------
 

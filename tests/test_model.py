@@ -152,11 +152,11 @@ def test_bypass_skips_search(tmp_path):
     print("bypass code")
     trace, _ = run(tmp_path, "bypass", samples=200, bypass=1, bypass_sign=0, bypass_code=0,
                    bypass_frac=128)
-    first_valid = np.flatnonzero(trace["valid"] > 0)[0]
-    assert first_valid < 40
+    index = np.flatnonzero(trace["valid"] > 0)[0]
+    assert index < 40
     delta = np.where(trace["sign"] > 0, 1, -1) * trace["code"]
     # -0.5 LSB from the bypass and -0.125 LSB from the proportional path without exceedances
-    assert delta[first_valid - 10:first_valid + 10].mean() == pytest.approx(-0.625, abs=0.2)
+    assert delta[index - 10:index + 10].mean() == pytest.approx(-0.625, abs=0.2)
 
 
 # thermal noise on the states
