@@ -39,7 +39,7 @@ def run(tmp_path, name, **settings):
 
 
 def jacobian(x1):
-    done = subprocess.run([str(BINARY), f"+jacobian={x1}"], capture_output=True, text=True,
+    done = subprocess.run([str(BINARY), f"+jacobian={x1}", "+trace=/dev/null", "+bits=/dev/null"], capture_output=True, text=True,
                           check=True)
     matrix = np.zeros((4, 4))
     count = 0
