@@ -2,7 +2,7 @@
 
 MODEL_DIR   ?= build/model
 MODEL_BIN   := $(MODEL_DIR)/Vtorrix_model
-MODEL_SRCS  := model/torrix_model.sv rtl/torrix_hold.sv
+MODEL_SRCS  := model/torrix_model.sv rtl/torrix_logic.sv rtl/torrix_hold.sv
 VERILATOR   ?= verilator
 MODEL_JOBS  ?= 2
 

@@ -1,6 +1,7 @@
 """Real-number model of the oscillator and its amplitude hold, run under Verilator."""
 
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build" / "model" / "Vtorrix_model"
 BAND = (-0.131, -0.105)
+PRESET = (0.116, -0.038, -0.144, 0.011)
 KICK = 0.0025          # 1 mV on x1 at V_u = 0.4 V
+TWIN_X1 = PRESET[0] + KICK
+LSB = 7.34e-5
+TRIM_LSB = 0.0112
+VALID_LIMIT = 5000     # samples from rst to valid, 500 us
+CHAOTIC = 0.01         # largest Lyapunov exponent per unit that counts as chaotic
+BLOCK = 500            # samples in one Lyapunov block
+WORKERS = 2
+COLUMNS = ("sample", "x1", "x2", "x3", "x4", "q", "sign", "code", "preset", "valid",
+           "trim_sign", "trim", "preset4", "trim_phase", "growth")
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -26,7 +37,7 @@ def run(tmp_path, name, **settings):
     bits = tmp_path / f"{name}.bits"
     args = [str(BINARY), f"+trace={trace}", f"+bits={bits}"]
     args += [f"+{key}={value}" for key, value in settings.items()]
-    print("running", " ".join(args[3:]))
+    print("running", " ".join(args[3:]), flush=True)
     done = subprocess.run(args, capture_output=True, text=True, check=True, timeout=600)
     figures = {}
     for line in done.stdout.splitlines():
@@ -34,13 +45,12 @@ def run(tmp_path, name, **settings):
         if value:
             figures[key.strip()] = value.strip()
     data = np.loadtxt(trace)
-    columns = ("sample", "x1", "x2", "x3", "x4", "q", "sign", "code", "preset", "valid")
-    return {name: data[:, i] for i, name in enumerate(columns)}, figures
+    return {column: data[:, i] for i, column in enumerate(COLUMNS)}, figures
 
 
 def jacobian(x1):
-    done = subprocess.run([str(BINARY), f"+jacobian={x1}", "+trace=/dev/null", "+bits=/dev/null"], capture_output=True, text=True,
-                          check=True)
+    done = subprocess.run([str(BINARY), f"+jacobian={x1}", "+trace=/dev/null", "+bits=/dev/null"],
+                          capture_output=True, text=True, check=True)
     matrix = np.zeros((4, 4))
     count = 0
     for line in done.stdout.splitlines():
@@ -60,10 +70,27 @@ def separation_time(first, second, start, swing_fraction):
     return hits[0] if hits.size else None
 
 
-def valid_q(trace):
-    mask = trace["valid"] > 0
-    assert mask.sum() > 0, "the hold never asserted valid"
-    return trace["q"][mask]
+def bounded(trace, start=0):
+    states = np.stack([trace[f"x{i}"][start:] for i in range(1, 5)])
+    return np.abs(states).max() < 1.5
+
+
+def lyapunov(trace, start, stop):
+    """Largest Lyapunov exponent per unit from the tangent vector's growth (10 units a sample)."""
+    return trace["growth"][start:stop].mean() / 10.0
+
+
+def drive(trace):
+    """Fine and trim DAC currents in units of the x4 rate."""
+    fine = np.where(trace["sign"] > 0, 1.0, -1.0) * trace["code"] * LSB
+    trim = np.where(trace["trim_sign"] > 0, 1.0, -1.0) * trace["trim"] * TRIM_LSB
+    return fine, trim
+
+
+def first_valid(trace):
+    hits = np.flatnonzero(trace["valid"] > 0)
+    assert hits.size, "the hold never asserted valid"
+    return int(trace["sample"][hits[0]])
 
 
 # eigenvalues of the ideal coefficients
@@ -85,18 +112,23 @@ def test_line_stable_at_0_2():
     assert (values.real < 0).all(), values
 
 
-# preset and partner without the hold
-@pytest.mark.parametrize("p1", [-0.006, -0.0035])
+# preset and twin on the ideal plant
+@pytest.mark.parametrize("p1", [PRESET[0], TWIN_X1])
 def test_preset_reaches_chaos(tmp_path, p1):
     print(f"preset x1 = {p1}")
     base, _ = run(tmp_path, "base", hold=0, samples=1200, p1=p1)
     twin, _ = run(tmp_path, "twin", hold=0, samples=1200, p1=p1 + 1e-6)
     assert np.abs(base["x1"]).max() < 1.0
     assert np.ptp(base["q"][30:]) < 1e-4
+    assert BAND[0] <= base["q"][30] <= BAND[1]
     assert separation_time(base, twin, 30, 0.5) is not None
 
 
-# chaos criterion of the chaos bench, both ways
+# chaos criterion, both ways, against the kicked twin of the chaos bench
+CHAOTIC_RUN = dict(hold=0, eps=0.012, k=-0.00144)
+PERIODIC_RUN = dict(hold=0, eps=0.012, k=-0.0011)
+
+
 def kicked_separation(tmp_path, **settings):
     release = 22
     base, _ = run(tmp_path, "base", samples=release + 900, **settings)
@@ -104,59 +136,114 @@ def kicked_separation(tmp_path, **settings):
     start = release + 50
     swing = np.ptp(base["x1"][release:])
     gap = np.abs(base["x1"][start:start + 30] - kicked["x1"][start:start + 30])
-    return gap.max() / swing
+    return gap.max() / swing, lyapunov(base, release + 100, release + 900)
 
 
 def test_kick_separates_chaotic_run(tmp_path):
-    print("kick on a chaotic run")
-    assert kicked_separation(tmp_path, hold=0) > 0.3
+    print("kick and Lyapunov exponent on a chaotic run")
+    separation, exponent = kicked_separation(tmp_path, **CHAOTIC_RUN)
+    print(f"separation {separation:.3f} of the swing, exponent {exponent:.4f}")
+    assert separation > 0.3
+    assert exponent > CHAOTIC
 
 
-def test_kick_stays_on_quasi_periodic_run(tmp_path):
-    print("kick on a run with eps = 1e-2")
-    assert kicked_separation(tmp_path, hold=0, eps=0.01) < 0.3
+def test_kick_stays_on_periodic_run(tmp_path):
+    print("kick and Lyapunov exponent above the window")
+    separation, exponent = kicked_separation(tmp_path, **PERIODIC_RUN)
+    print(f"separation {separation:.3f} of the swing, exponent {exponent:.4f}")
+    assert separation < 0.3
+    assert exponent < CHAOTIC
 
 
-def first_valid(trace):
-    hits = np.flatnonzero(trace["valid"] > 0)
-    assert hits.size, "the hold never asserted valid"
-    return int(trace["sample"][hits[0]])
+# chaotic window of K from the preset and its twin, equal leaks of 0.012 otherwise
+WINDOW_CASES = {
+    "mixer_offset": dict(eps=0.012, mixer_offset=0.0008),
+    "b1_plus_4pct": dict(eps=0.012, b1=2.08),
+    "eps1_0.016": dict(eps=0.012, eps1=0.016),
+}
+WINDOW_GRID = np.round(np.arange(-0.0024, -0.0006, 0.00004), 6)
 
 
-# hold keeps Q in the band, 20,000 samples (200,000 units)
+@pytest.mark.parametrize("case", list(WINDOW_CASES))
+def test_window_open_from_preset_and_twin(tmp_path, case):
+    print(f"window of K, case {case}, {WINDOW_GRID.size} values from each preset")
+
+    def chaotic(job):
+        k, p1 = job
+        trace, _ = run(tmp_path, f"k{k}_{p1}", hold=0, samples=2000, k=k, p1=p1,
+                       **WINDOW_CASES[case])
+        return bounded(trace, 200) and lyapunov(trace, 200, 2000) > CHAOTIC
+
+    jobs = [(k, p1) for p1 in (PRESET[0], TWIN_X1) for k in WINDOW_GRID]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        flags = np.array(list(pool.map(chaotic, jobs))).reshape(2, -1)
+    both = WINDOW_GRID[flags.all(axis=0)]
+    print(f"{case}: preset chaotic {flags[0].sum()}, twin {flags[1].sum()}, both {both.size} "
+          f"from {both.min() if both.size else None} to {both.max() if both.size else None}")
+    # at least five grid values of 1.3 nA in common
+    assert both.size >= 5
+
+
+# hold from rst with its own search, 20,000 samples (200,000 units)
+# K at +-4.5 sigma, sigma = 0.15 + 0.0045 units: the multiplier's zero-input output and INT4's
+# offset, which the trim reading sees, and INT1 to INT3 offsets and CMP4's offset, which it does not.
+K_PLUS = dict(zero_out=0.675, offset4=0.01, offset1=-0.002, offset2=0.002, offset3=0.002,
+              cmp4_offset=0.005)
+K_MINUS = {key: -value for key, value in K_PLUS.items()}
 HOLD_CASES = {
     "eps0": dict(eps=0.0),
-    "eps1e-3": dict(eps=1e-3),
-    "eps1e-2": dict(eps=1e-2),
-    "noise": dict(eps=1e-3, noise=0.0008),
-    "k_plus": dict(eps=1e-3, k=0.018),
-    "k_minus": dict(eps=1e-3, k=-0.018),
-    "xth_0.43": dict(eps=1e-3, x_th=0.43),
-    "xth_0.47": dict(eps=1e-3, x_th=0.47),
-    "leak_circuit": dict(eps1=0.0125, eps2=0.0125, eps3=0.0125, eps4=0.019),
+    "eps1e-3": dict(eps=0.001),
+    "eps8e-3": dict(eps=0.008),
+    "eps1e-2": dict(eps=0.01),
+    "eps12e-3": dict(eps=0.012),
+    "eps16e-3": dict(eps=0.016),
+    "leak_circuit": dict(eps1=0.011, eps2=0.012, eps3=0.012, eps4=0.014),
+    "k_plus": dict(eps=0.012, **K_PLUS),
+    "k_minus": dict(eps=0.012, **K_MINUS),
+    "noise": dict(eps=0.012, noise=0.0008),
+    "xth_0.43": dict(eps=0.012, x_th=0.43),
+    "xth_0.47": dict(eps=0.012, x_th=0.47),
 }
 
 
 @pytest.mark.parametrize("case", list(HOLD_CASES))
-def test_hold_keeps_q_in_band(tmp_path, case):
+def test_hold_keeps_chaos(tmp_path, case):
     print(f"hold case {case}")
     trace, figures = run(tmp_path, case, samples=20000, **HOLD_CASES[case])
-    q = valid_q(trace)
-    print(f"{case}: q {q.min():.4f}..{q.max():.4f}, valid {q.size} of 20000, "
-          f"first valid at sample {first_valid(trace)}")
-    assert q.size > 15000
-    assert BAND[0] <= q.min() and q.max() <= BAND[1]
+    start = int(figures["first_valid"])
+    print(f"{case}: trim read by sample {figures['trim_done']}, first fine trial at {figures['first_trial']}, "
+          f"valid at {start}")
+    assert 0 < start <= VALID_LIMIT
+    valid = trace["valid"] > 0
+    exponents = []
+    for first in range(0, valid.size - BLOCK + 1, BLOCK):
+        if valid[first:first + BLOCK].all():
+            exponents.append(lyapunov(trace, first, first + BLOCK))
+    exponents = np.array(exponents)
+    fine, trim = drive(trace)
+    print(f"{case}: valid {valid.sum()} of {valid.size}, trim {trim[valid].mean():+.4f}, "
+          f"fine {fine[valid].mean():+.6f}, exceedances {np.mean(trace['x1'][valid] > 0.45):.4f}, "
+          f"chaotic blocks {np.sum(exponents > CHAOTIC)} of {exponents.size}, "
+          f"lowest exponent {exponents.min() if exponents.size else float('nan'):.4f}, "
+          f"mean tanh {figures['mean_tanh']}")
+    assert valid[start:].mean() > 0.9
+    assert exponents.size > 0 and np.mean(exponents > CHAOTIC) >= 0.95
 
 
 def test_bypass_skips_search(tmp_path):
-    print("bypass code")
+    print("bypass codes")
     trace, _ = run(tmp_path, "bypass", samples=200, bypass=1, bypass_sign=0, bypass_code=0,
-                   bypass_frac=128)
+                   bypass_frac=128, bypass_trim_sign=0, bypass_trim=5, k=5 * TRIM_LSB)
+    assert not trace["trim_phase"].any()
+    assert np.array_equal(trace["preset"], trace["preset4"])
     index = np.flatnonzero(trace["valid"] > 0)[0]
     assert index < 40
-    delta = np.where(trace["sign"] > 0, 1, -1) * trace["code"]
-    # -0.5 LSB from the bypass and -0.125 LSB from the proportional path without exceedances
-    assert delta[index - 10:index + 10].mean() == pytest.approx(-0.625, abs=0.2)
+    fine, trim = drive(trace)
+    release = np.flatnonzero(trace["preset"] == 0)[0]
+    assert np.all(trim[release:] == -5 * TRIM_LSB)
+    assert fine[release] / LSB in (0.0, -1.0)
+    # -0.5 LSB from the bypass, less the proportional and integral miss terms
+    assert fine[index - 10:index + 10].mean() / LSB == pytest.approx(-0.6, abs=0.2)
 
 
 # thermal noise on the states
@@ -183,8 +270,8 @@ def test_noise_reaches_every_state(tmp_path):
         states = np.stack([trace[f"x{i}"] for i in range(1, 5)], axis=1)
         free = (np.abs(states).max(axis=1) < 1.5) & (trace["preset"] == 0)
         pairs = free[1:] & free[:-1]
-        delta = np.where(trace["sign"] > 0, 1.0, -1.0) * trace["code"] * 7.34e-5
-        step = np.diff(trace["q"]) - 10.0 * delta[1:]
+        fine, trim = drive(trace)
+        step = np.diff(trace["q"]) - 10.0 * (fine + trim)[1:]
         slope = 2.0 * np.tanh(2.5 * trace["x1"][:-1] - 0.55)
         measured.append(step[pairs])
         expected.append(NOISE ** 2 * (1.0 + 1.0 + 0.52 ** 2 + slope[pairs] ** 2))
@@ -197,7 +284,7 @@ def test_noise_reaches_every_state(tmp_path):
 # escape during tracking
 def test_escape_restarts_search(tmp_path):
     print("K steps by -0.01 at sample 4000")
-    trace, _ = run(tmp_path, "escape", samples=12000, eps=1e-3, k_step=-0.01, k_step_at=4000)
+    trace, _ = run(tmp_path, "escape", samples=12000, eps=0.012, k_step=-0.01, k_step_at=4000)
     after = trace["sample"] > 4000
     valid = trace["valid"] > 0
     assert valid[~after].any(), "no valid tracking before the step"
@@ -207,22 +294,26 @@ def test_escape_restarts_search(tmp_path):
     assert again.size, "valid never returned after the escape"
     restart = int(trace["sample"][drop[0]])
     back = int(trace["sample"][again[0]])
-    assert (trace["preset"][(trace["sample"] >= restart) & (trace["sample"] < back)] > 0).any()
-    q = trace["q"][again]
+    span = (trace["sample"] >= restart) & (trace["sample"] < back)
+    assert (trace["preset"][span] > 0).any()
+    assert (trace["trim_phase"][span] > 0).any()
+    exponent = lyapunov(trace, again[0], trace["sample"].size)
     print(f"valid dropped at {restart}, back at {back} ({back - restart} samples), "
-          f"q {q.min():.4f}..{q.max():.4f}")
-    assert BAND[0] <= q.min() and q.max() <= BAND[1]
+          f"exponent after {exponent:.4f}")
+    assert back - restart <= VALID_LIMIT
+    assert exponent > CHAOTIC
 
 
-# start-up search at K = +-4 sigma, sigma(K) = 0.0045
-@pytest.mark.parametrize("k", [0.018, -0.018])
+# trim reading and fine search land the total forcing in the window (eps = 0.012)
+@pytest.mark.parametrize("k", [0.018, -0.018, 0.3, -0.45])
 def test_search_captures_k(tmp_path, k):
     print(f"search at K = {k}")
-    trace, _ = run(tmp_path, "search", samples=6000, eps=1e-3, k=k)
+    trace, figures = run(tmp_path, "search", samples=6000, eps=0.012, k=k)
     start = first_valid(trace)
-    q = valid_q(trace)
-    delta = np.where(trace["sign"] > 0, 1.0, -1.0) * trace["code"] * 7.34e-5
-    held = delta[trace["valid"] > 0].mean()
-    print(f"K = {k}: valid at sample {start}, mean delta {held:.5f}, q {q.min():.4f}..{q.max():.4f}")
-    assert held == pytest.approx(-k, abs=0.002)
-    assert BAND[0] <= q.min() and q.max() <= BAND[1]
+    valid = trace["valid"] > 0
+    fine, trim = drive(trace)
+    total = k + trim[valid].mean() + fine[valid].mean()
+    print(f"K = {k}: trim read by sample {figures['trim_done']}, valid at sample {start}, "
+          f"trim {trim[valid].mean():+.4f}, fine {fine[valid].mean():+.6f}, total forcing {total:+.6f}")
+    assert abs(trim[valid].mean() + k) <= TRIM_LSB
+    assert -0.00166 <= total <= -0.00122
