@@ -7,25 +7,41 @@ RUN_TT  := build/signoff/torrix.sim.chaos/spec/chaos/tt
 
 include model/model.mk
 
-.PHONY: all logic sim test signoff check clean
+PACKAGES := numpy scipy matplotlib pytest
+TOOLS    := ngspice verilator iverilog $(SIGNOFF)
+
+.PHONY: all deps logic sim hold-start test signoff check clean
 
 # simulate the whole circuit at typical, then keep its bits and a plot of x1
 all: sim
 
-logic: logic_cosim
+# install the Python packages the scripts import, and stop at once on a missing tool
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || { \
+	    echo "installing Python packages: $(PACKAGES)"; \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES) || { \
+	        echo "missing Python packages; install them with: $(PYTHON) -m pip install $(PACKAGES)"; exit 1; }; }
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { \
+	    echo "missing tool: $$tool (the README lists what the project needs)"; exit 1; }; done
+
+logic: deps logic_cosim
 
 sim: logic
 	$(SIGNOFF) sim $(CONFIG) chaos --corner tt --samples 0
 	$(PYTHON) measure/plot_run.py $(RUN_TT)/run_a.dat build/torrix_tt
 
-test: logic model
+# the hold's own search from rst on transistors at tt, about an hour on two cores; not part of CI
+hold-start: logic
+	$(PYTHON) benches/hold_start.py
+
+test: deps logic model
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic model
+signoff: deps logic model
 	$(SIGNOFF) run $(CONFIG)
 
 # build everything from source, sign off, then run the project's own tests
-check: logic model
+check: deps logic model
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(PYTHON) -m pytest -q -rxX tests || status=1; \

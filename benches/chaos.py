@@ -12,28 +12,50 @@ sys.path.insert(0, os.path.join(ROOT, "measure"))
 import chaos  # noqa: E402
 import multiplier_fit  # noqa: E402
 
+B1 = 2.0
 B2 = 2.5
 B3 = 0.55
-PRESET = (-0.006, 0.005, 0.0, 0.0)
-PARTNER_X1 = -0.0035
+A1 = 1.0
+A2 = 0.52
+PRESET = (0.116, -0.038, -0.144, 0.011)
+PARTNER_MV = 1.0
 X_TH = 0.45
 # stream references at the medians of the ideal chaotic orbit, so each stream is near half ones
 STREAM_THRESHOLD = (0.07, -0.03, 0.0, 0.045)
+# trim preset: x2 = 0, and x3 puts the settled x4 on CMP4's reference when K = 0
+TRIM_X3 = -STREAM_THRESHOLD[3] * (A2 + 0.012) / A1
 KICK_MV = 1.0
 KICK_NS = 1.0
 KICK_AFTER_US = 5.0
-RUN_AFTER_US = 10.0
-LOGIC_RESET_US = 0.5
-SEARCH_RUNS = 6
-SEARCH_ROUNDS = 3
-SEARCH_FIRST = (-212.5, -127.5, -42.5, 42.5, 127.5, 212.5)
-TRIAL_US = 3.0
-ESCAPE_LOW = -0.15
-SETTLE_US = 1.0
+# run A carries the 100 bits after release, B ends 2 us after the divergence limit, C once the kick window closes
+RUN_AFTER_US = 10.1
+KICKED_AFTER_US = 8.2
+PARTNER_AFTER_US = 5.2
+LOGIC_RESET_US = 0.2
 CLOCK_NS = 100.0
 C_DIFF = 0.85e-12
 LOGIC = os.path.join(ROOT, "build", "logic", "torrix_logic.so")
 PARENTS = ["torrix_multiplier", "torrix_core", "torrix"]
+
+# reading of K with every state held, at two x1 presets whose tanh is near -0.8 and +0.3
+READ_X1 = (-0.2195, 0.3438)
+READ_X3 = 0.1
+READ_CODE = 128
+READ_TRIM = 16
+# Q drifts with the tanh-weighted offsets at the orbit's mean tanh, and the window sits near -0.117 eps
+MEAN_TANH = -0.277
+DESIGN_LEAK = 0.012
+WINDOW_CENTRE = -0.117 * DESIGN_LEAK
+TRIM_MAX = 63
+FINE_MAX = 255.0
+
+# one round of trials around the predicted fine code, and a second that closes in on the low edge
+SEARCH_RUNS = 6
+SEARCH_ROUNDS = 2
+SEARCH_OFFSETS = (-25.0, -15.0, -5.0, 5.0, 15.0, 25.0)
+TRIAL_US = 2.0
+ESCAPE_LOW = -0.15
+SETTLE_US = 0.8
 
 CALIBRATION = """Torrix chaos bench, tanh replica
 .include {header}
@@ -76,6 +98,36 @@ echo "calibration_vcm $&vcm_dc"
 .end
 """
 
+READING = """Torrix chaos bench, reading of K with the states held
+.include {header}
+.include {netlist}
+{parents}
+
+* supply, idle clock, every integrator held
+Vdd vdd 0 {vdd}
+Vclk clk 0 0
+Vrst rst 0 {vdd}
+Vrst4 rst4 0 {vdd}
+
+* presets and references through 1 kOhm
+{sources}
+
+* hold DAC and trim codes
+{codes}
+
+xdut vdd 0 clk rst rst4 prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
++ refp1 refn1 refp2 refn2 refp3 refn3 refp4 refn4 refp5 refn5
++ code0 code1 code2 code3 code4 code5 code6 code7 sign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign
++ q1 q2 q3 q4 q5 torrix
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
 RUN = """Torrix chaos bench, run {name}
 .include {header}
 .include {netlist}
@@ -88,42 +140,35 @@ Rclk clks clk 100
 Vrstn rstns 0 pwl(0 0 {logic_reset}u 0 {logic_reset_edge}u {vdd})
 Rrstn rstns rstn 1k
 
-* presets and references through 1 kOhm
+* presets through 100 Ohm, switched to the trim preset while the logic asks for it, and references through 1 kOhm
 {sources}
 
-* bypass code for the hold logic
+* bypass codes for the hold logic
 {bypass}
 
 * hold logic through d_cosim
-Ain [clk rstn q5 {bypass_nodes}] [d_clk d_rstn d_q5 {bypass_digital}] to_bits
+Ain [clk rstn q5 {bypass_nodes} q4 {trim_nodes}] [d_clk d_rstn d_q5 {bypass_digital} d_q4 {trim_digital}] to_bits
 .model to_bits adc_bridge in_low={half} in_high={half}
 Alogic [{din}] [{dout}] hold_logic
 .model hold_logic d_cosim simulation="{logic}"
-Aout [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_sign d_preset d_valid] [l0 l1 l2 l3 l4 l5 l6 l7 lsign lpreset lvalid] to_volts
+Aout [{dout_list}] [{volts_list}] to_volts
 .model to_volts dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-Rc0 l0 code0 1k
-Rc1 l1 code1 1k
-Rc2 l2 code2 1k
-Rc3 l3 code3 1k
-Rc4 l4 code4 1k
-Rc5 l5 code5 1k
-Rc6 l6 code6 1k
-Rc7 l7 code7 1k
-Rsg lsign sign 1k
-Rrst lpreset rst 1k
+{logic_wires}
 
 * kick on x1, zero in runs A and B so that all three runs share their time steps
 Ikick xdut.x1n xdut.x1p pulse(0 {kick_amp} {kick_time}u 100p 100p {kick_width}n 1)
 
-xdut vdd 0 clk rst prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
+xdut vdd 0 clk rst rst4 prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
 + refp1 refn1 refp2 refn2 refp3 refn3 refp4 refn4 refp5 refn5
 + code0 code1 code2 code3 code4 code5 code6 code7 sign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign
 + q1 q2 q3 q4 q5 torrix
 
 .control
 set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(xdut.x4p) v(xdut.x4n)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(clk) v(rst) v(lvalid) i(Vdd) v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(lsign)
++ v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ltsign) v(ltphase)
 tran 0.5n {stop}u
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x1p = v(xdut.x1p)
@@ -141,12 +186,16 @@ let q4 = v(q4)
 let q5 = v(q5)
 let clk = v(clk)
 let rst = v(rst)
+let valid = v(lvalid) / {vdd}
 let idd = -i(Vdd)
 let code = (v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3) + 16*v(l4) + 32*v(l5) + 64*v(l6) + 128*v(l7)) / {vdd}
 let sign = v(lsign) / {vdd}
+let trim = (v(lt0) + 2*v(lt1) + 4*v(lt2) + 8*v(lt3) + 16*v(lt4) + 32*v(lt5)) / {vdd}
+let trim_sign = v(ltsign) / {vdd}
+let trim_phase = v(ltphase) / {vdd}
 set wr_singlescale
 set wr_vecnames
-wrdata run_{name}.dat x1 x1p x1n x2p x2n x3p x3n x4p x4n q1 q2 q3 q4 q5 clk rst idd code sign
+wrdata run_{name}.dat x1 x1p x1n x2p x2n x3p x3n x4p x4n q1 q2 q3 q4 q5 clk rst idd code sign trim trim_sign trim_phase valid
 .endc
 .end
 """
@@ -158,8 +207,9 @@ Rclk clks clk 100
 Vrstn rstns 0 pwl(0 0 {logic_reset}u 0 {logic_reset_edge}u {vdd})
 Rrstn rstns rstn 1k
 Vq5 q5 0 0
+Vq4 q4 0 0
 {bypass}
-Ain [clk rstn q5 {bypass_nodes}] [d_clk d_rstn d_q5 {bypass_digital}] to_bits
+Ain [clk rstn q5 {bypass_nodes} q4 {trim_nodes}] [d_clk d_rstn d_q5 {bypass_digital} d_q4 {trim_digital}] to_bits
 .model to_bits adc_bridge in_low={half} in_high={half}
 Alogic [{din}] [{dout}] hold_logic
 .model hold_logic d_cosim simulation="{logic}"
@@ -175,6 +225,13 @@ echo "logic_release $&release"
 .endc
 .end
 """
+
+# logic outputs in the order of dout, with the volts node and the pin of torrix each one drives
+LOGIC_OUTPUTS = ([(f"d_c{n}", f"l{n}", f"code{n}") for n in range(8)]
+                 + [("d_sign", "lsign", "sign"), ("d_preset", "lpreset", "rst"), ("d_valid", "lvalid", None)]
+                 + [(f"d_t{n}", f"lt{n}", f"trim{n}") for n in range(6)]
+                 + [("d_tsign", "ltsign", "trim_sign"), ("d_preset4", "lpreset4", "rst4"),
+                    ("d_tphase", "ltphase", None)])
 
 
 class BenchError(Exception):
@@ -224,34 +281,161 @@ def state_voltage(k, b3, x1):
     return (B2 * x1 - B3 + b3) / k
 
 
-def sources(k, b3, vcm, preset_x1):
+def preset_levels(k, b3, preset, x1_offset_mv=0.0):
     vu = B2 / k
-    levels = [state_voltage(k, b3, preset_x1)] + [vu * x for x in PRESET[1:]]
-    lines = []
-    for index, level in enumerate(levels, start=1):
-        lines.append(f"Vprp{index} sprp{index} 0 {vcm + level / 2:.6f}")
-        lines.append(f"Vprn{index} sprn{index} 0 {vcm - level / 2:.6f}")
-        lines.append(f"Rprp{index} sprp{index} prp{index} 1k")
-        lines.append(f"Rprn{index} sprn{index} prn{index} 1k")
+    return [state_voltage(k, b3, preset[0]) + 1e-3 * x1_offset_mv] + [vu * x for x in preset[1:]]
+
+
+def reference_lines(k, b3, vcm):
+    vu = B2 / k
     thresholds = [state_voltage(k, b3, STREAM_THRESHOLD[0])]
     thresholds += [vu * x for x in STREAM_THRESHOLD[1:]]
     thresholds += [state_voltage(k, b3, X_TH)]
+    lines = []
     for index, level in enumerate(thresholds, start=1):
         lines.append(f"Vrefp{index} srefp{index} 0 {vcm + level / 2:.6f}")
         lines.append(f"Vrefn{index} srefn{index} 0 {vcm - level / 2:.6f}")
         lines.append(f"Rrefp{index} srefp{index} refp{index} 1k")
         lines.append(f"Rrefn{index} srefn{index} refn{index} 1k")
+    return lines
+
+
+def sources(k, b3, vcm, vdd, x1_offset_mv=0.0):
+    """Presets through 1 kOhm, moved to the trim preset while trim_phase is high, and the references."""
+    levels = preset_levels(k, b3, PRESET, x1_offset_mv)
+    trim = preset_levels(k, b3, (PRESET[0], 0.0, TRIM_X3, PRESET[3]), x1_offset_mv)
+    lines = []
+    for index, (level, trim_level) in enumerate(zip(levels, trim), start=1):
+        for side, sign in (("p", 1), ("n", -1)):
+            normal = vcm + sign * level / 2
+            other = vcm + sign * trim_level / 2
+            if abs(other - normal) < 1e-9:
+                lines.append(f"Vpr{side}{index} spr{side}{index} 0 {normal:.6f}")
+            else:
+                lines.append(f"Bpr{side}{index} spr{side}{index} 0 v={normal:.6f}+({other - normal:.6f})*v(ltphase)/{vdd}")
+            lines.append(f"Rpr{side}{index} spr{side}{index} pr{side}{index} 100")
+    return "\n".join(lines + reference_lines(k, b3, vcm))
+
+
+def held_sources(levels, vcm):
+    """Presets through 100 Ohm, and a probe source on each state node.
+
+    The reset switches alone leave tens of kilohms in series, so a held node would move with the currents
+    it takes and feed them on through the next transconductor. The probes hold every node exactly.
+    """
+    lines = []
+    for index, level in enumerate(levels, start=1):
+        for side, sign in (("p", 1), ("n", -1)):
+            value = vcm + sign * level / 2
+            lines.append(f"Vpr{side}{index} spr{side}{index} 0 {value:.6f}")
+            lines.append(f"Rpr{side}{index} spr{side}{index} pr{side}{index} 100")
+            lines.append(f"Vprobe{side}{index} xdut.x{index}{side} 0 {value:.6f}")
+    return lines
+
+
+def code_sources(vdd):
+    names = [f"code{n}" for n in range(8)] + ["sign"] + [f"trim{n}" for n in range(6)] + ["trim_sign"]
+    return "\n".join(f"V{name} {name} 0 {vdd if name.endswith('sign') else 0}" for name in names)
+
+
+def reading_steps(levels, vcm, vdd, k):
+    """One operating point a reading: two x1 presets, then a DAC code, a trim code and an x3 step."""
+    vu = B2 / k
+    settings = [("x1a", {}), ("x1b", {1: levels[1][0]}),
+                ("code", {"code7": vdd}), ("trim", {"trim4": vdd}), ("x3", {3: READ_X3 * vu})]
+    lines = []
+    for name, changes in settings:
+        lines.append(f"* reading {name}")
+        for index in range(1, 5):
+            level = changes.get(index, levels[0][index - 1])
+            for side, sign in (("p", 1), ("n", -1)):
+                lines.append(f"alter @vpr{side}{index}[dc]={vcm + sign * level / 2:.6f}")
+                lines.append(f"alter @vprobe{side}{index}[dc]={vcm + sign * level / 2:.6f}")
+        for pin in ["code7", "trim4"]:
+            lines.append(f"alter @v{pin}[dc]={changes.get(pin, 0)}")
+        lines.append("op")
+        for index in range(1, 5):
+            lines.append(f"let i{index} = (i(vprp{index}) + i(vprobep{index}) - i(vprn{index}) - i(vproben{index})) / 2")
+            lines.append(f'echo "reading {name} {index} $&i{index}"')
     return "\n".join(lines)
 
 
-def bypass(code, vdd):
-    """Bypass inputs: enable, sign, eight code bits and eight fractional bits."""
+def parse_readings(text):
+    readings = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == "reading":
+            try:
+                readings.setdefault(parts[1], {})[int(parts[2])] = float(parts[3])
+            except ValueError:
+                raise BenchError(f"unreadable reading line: {line}")
+    names = ["x1a", "x1b", "code", "trim", "x3"]
+    if sorted(readings) != sorted(names) or any(sorted(readings[n]) != [1, 2, 3, 4] for n in names):
+        raise BenchError(f"the reading run printed {readings}")
+    if not all(np.isfinite(value) for values in readings.values() for value in values.values()):
+        raise BenchError(f"the reading run printed values that are not finite: {readings}")
+    return readings
+
+
+def predict_codes(readings, x1_a, x1_b, mean_tanh=MEAN_TANH, target=WINDOW_CENTRE):
+    """Trim and fine codes that put the static forcing K at the window's centre.
+
+    Each reading is the differential current that the cells drive into the four held state nodes. The
+    x3 step gives the current of one unit of x4 rate, and the code and trim readings the step of each DAC.
+    Between the two x1 presets, INT1's current changes by its own leak, and the x4 current by the mixer's
+    x2 offset times tanh. The orbit weights the offsets of x1' and of the mixer by its mean tanh, so both
+    are separated from the constant part and reweighted.
+    """
+    tanh_a = np.tanh(B2 * x1_a - B3)
+    tanh_b = np.tanh(B2 * x1_b - B3)
+    base = readings["x1a"]
+    unit = -(readings["x3"][4] - base[4]) / (A1 * READ_X3)
+    if not unit > 0:
+        raise BenchError(f"an x3 step moves the x4 current the wrong way ({unit:.3g} A a unit)")
+    fine_step = (readings["code"][4] - base[4]) / READ_CODE / unit
+    trim_step = (readings["trim"][4] - base[4]) / READ_TRIM / unit
+    if not fine_step > 0 or not trim_step > 0:
+        raise BenchError(f"a DAC step has the wrong sign (fine {fine_step:.3g}, trim {trim_step:.3g} units)")
+
+    rate_a = {index: value / unit for index, value in readings["x1a"].items()}
+    rate_b = {index: value / unit for index, value in readings["x1b"].items()}
+    leak1 = -(rate_a[1] - rate_b[1]) / (x1_a - x1_b)
+    offset1 = rate_a[1] + leak1 * x1_a
+    mixer = (rate_a[4] - rate_b[4]) / (tanh_a - tanh_b)
+    constant = rate_a[4] - mixer * tanh_a
+    constant += A1 * (rate_a[2] + rate_b[2]) / 2 + A2 * (rate_a[3] + rate_b[3]) / 2
+    slope = mixer - B1 * offset1
+    forcing = constant + slope * mean_tanh
+    trim = int(np.clip(np.round((target - forcing) / trim_step), -TRIM_MAX, TRIM_MAX))
+    fine = float(np.clip((target - forcing - trim * trim_step) / fine_step, -FINE_MAX, FINE_MAX))
+    return {"forcing": forcing, "slope": slope, "leak1": leak1, "unit_ua": 1e6 * unit,
+            "fine_step": fine_step, "trim_step": trim_step, "trim": trim, "fine": round(fine, 2)}
+
+
+def read_forcing(env, folder, k, b3, vcm):
+    vdd = float(env["SIGNOFF_VDD"])
+    levels = [preset_levels(k, b3, (x1, 0.0, 0.0, 0.0)) for x1 in READ_X1]
+    sources_text = "\n".join(held_sources(levels[0], vcm) + reference_lines(k, b3, vcm))
+    deck = READING.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], parents=parents(),
+                          vdd=vdd, sources=sources_text, codes=code_sources(vdd),
+                          steps=reading_steps(levels, vcm, vdd, k))
+    text = run_ngspice(deck, folder, "reading")
+    return predict_codes(parse_readings(text), *READ_X1)
+
+
+def bypass(trim, code, vdd, enable=True):
+    """Bypass inputs: enable, sign, eight code bits, eight fractional bits, six trim bits and trim sign."""
     sign = 1 if code >= 0 else 0
     magnitude = min(int(round(abs(code) * 256)), 255 * 256 + 255)
-    bits = [1, sign] + [(magnitude >> (8 + n)) & 1 for n in range(8)] + [(magnitude >> n) & 1 for n in range(8)]
+    trim_sign = 1 if trim >= 0 else 0
+    trim_magnitude = min(abs(int(trim)), TRIM_MAX)
+    bits = [int(enable), sign] + [(magnitude >> (8 + n)) & 1 for n in range(8)]
+    bits += [(magnitude >> n) & 1 for n in range(8)]
     names = ["byp", "bsign"] + [f"bc{n}" for n in range(8)] + [f"bf{n}" for n in range(8)]
-    lines = [f"V{name} {name} 0 {vdd if bit else 0}" for name, bit in zip(names, bits)]
-    return "\n".join(lines), names
+    trim_bits = [(trim_magnitude >> n) & 1 for n in range(6)] + [trim_sign]
+    trim_names = [f"bt{n}" for n in range(6)] + ["btsign"]
+    lines = [f"V{name} {name} 0 {vdd if bit else 0}" for name, bit in zip(names + trim_names, bits + trim_bits)]
+    return "\n".join(lines), names, trim_names
 
 
 def release_time(folder, common):
@@ -265,32 +449,38 @@ def release_time(folder, common):
         raise BenchError(f"the timing run printed {found[0]} as the release time")
 
 
-def settings(env, code):
+def settings(env, trim, code, enable=True):
     vdd = float(env["SIGNOFF_VDD"])
-    bypass_lines, bypass_names = bypass(code, vdd)
-    digital = [f"d_{name}" for name in bypass_names]
-    din = ["d_clk", "d_rstn", "d_q5"] + digital
-    dout = [f"d_c{n}" for n in range(8)] + ["d_sign", "d_preset", "d_valid"]
+    bypass_lines, bypass_names, trim_names = bypass(trim, code, vdd, enable)
+    din = ["d_clk", "d_rstn", "d_q5"] + [f"d_{name}" for name in bypass_names] + ["d_q4"]
+    din += [f"d_{name}" for name in trim_names]
+    dout = [digital for digital, _, _ in LOGIC_OUTPUTS]
+    wires = [f"R{volts} {volts} {pin} 1k" for _, volts, pin in LOGIC_OUTPUTS if pin]
+
+    # d_cosim takes its vectors from the top bit down
     return dict(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], parents=parents(),
                 vdd=vdd, half=vdd / 2, clock=CLOCK_NS, clock_high=CLOCK_NS / 2 - 0.1,
                 clock_delay=CLOCK_NS / 2, logic_reset=LOGIC_RESET_US,
                 logic_reset_edge=LOGIC_RESET_US + 1e-4, bypass=bypass_lines,
-                bypass_nodes=" ".join(bypass_names), bypass_digital=" ".join(digital),
+                bypass_nodes=" ".join(bypass_names), bypass_digital=" ".join(f"d_{n}" for n in bypass_names),
+                trim_nodes=" ".join(trim_names), trim_digital=" ".join(f"d_{n}" for n in trim_names),
                 din=" ".join(reversed(din)), dout=" ".join(reversed(dout)), logic=LOGIC,
-                kick_width=KICK_NS, stop=LOGIC_RESET_US + 6)
+                dout_list=" ".join(dout), volts_list=" ".join(volts for _, volts, _ in LOGIC_OUTPUTS),
+                logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6)
 
 
-def run_decks(env, k, b3, vcm, code, release, after=RUN_AFTER_US, names="abc"):
-    common = settings(env, code)
-    common["stop"] = release + after
+def run_decks(env, k, b3, vcm, trim, code, release, after=None, names="abc"):
+    common = settings(env, trim, code)
     common["kick_time"] = release + KICK_AFTER_US
     decks = {}
-    for name, preset_x1, kick in (("a", PRESET[0], 0.0), ("b", PARTNER_X1, 0.0), ("c", PRESET[0], KICK_MV)):
+    for name, offset, kick, length in (("a", 0.0, 0.0, RUN_AFTER_US), ("b", PARTNER_MV, 0.0, PARTNER_AFTER_US),
+                                       ("c", 0.0, KICK_MV, KICKED_AFTER_US)):
         if name not in names:
             continue
+        common["stop"] = release + (after if after is not None else length)
         amplitude = kick * 1e-3 * C_DIFF / (KICK_NS * 1e-9)
-        decks[name] = RUN.format(name=name, sources=sources(k, b3, vcm, preset_x1), kick_amp=f"{amplitude:.6g}",
-                                 **common)
+        decks[name] = RUN.format(name=name, sources=sources(k, b3, vcm, common["vdd"], offset),
+                                 kick_amp=f"{amplitude:.6g}", **common)
     return decks
 
 
@@ -328,11 +518,18 @@ def next_codes(outcomes, trial):
         below = max([code for code in low if code < held[0]], default=held[0] - 16.0)
         above = held[0]
     else:
-        below = max(low, default=-255.0)
-        above = min([code for code in high if code > below], default=255.0)
+        below = max(low, default=-FINE_MAX)
+        above = min([code for code in high if code > below], default=FINE_MAX)
     step = (above - below) / (SEARCH_RUNS + 1)
     codes = [round(below + step * (n + 1), 2) for n in range(SEARCH_RUNS)]
     return [code for code in codes if code not in outcomes]
+
+
+def edge_found(outcomes, trial):
+    """True once a held code has a code just below it that escaped low."""
+    held = sorted(code for code, (kept, _, _) in outcomes.items() if kept >= trial)
+    low = [code for code, (kept, lowest, _) in outcomes.items() if kept < trial and lowest < ESCAPE_LOW]
+    return bool(held) and any(held[0] - 6.0 <= code < held[0] for code in low)
 
 
 def best_code(outcomes, trial):
@@ -345,16 +542,17 @@ def best_code(outcomes, trial):
     return code, outcomes[code][0]
 
 
-def search(env, folder, k, b3, vcm, release):
-    """Finds the bypass code that keeps the oscillator from the rails, in rounds of parallel trials."""
+def search(env, folder, k, b3, vcm, trim, predicted, release):
+    """Trials around the predicted fine code in parallel, then a round that closes in on the low edge."""
     vdd = float(env["SIGNOFF_VDD"])
     trial = TRIAL_US * 1e-6
-    codes = list(SEARCH_FIRST)
+    codes = [round(predicted + offset, 2) for offset in SEARCH_OFFSETS]
+    codes = [code for code in codes if -FINE_MAX <= code <= FINE_MAX]
     outcomes = {}
     for round_index in range(SEARCH_ROUNDS):
         def one(code):
             name = f"search_{round_index}_{code:+.2f}".replace(".", "p")
-            deck = run_decks(env, k, b3, vcm, code, release, after=TRIAL_US, names="a")["a"]
+            deck = run_decks(env, k, b3, vcm, trim, code, release, after=TRIAL_US, names="a")["a"]
             run_ngspice(deck.replace("run_a.dat", f"{name}.dat"), folder, name)
             return code, trial_outcome(os.path.join(folder, f"{name}.dat"), vdd, trial, k, b3)
         with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
@@ -362,6 +560,8 @@ def search(env, folder, k, b3, vcm, release):
                 outcomes[code] = outcome
                 print(f"chaos: code {code:+.2f} kept {1e6 * outcome[0]:.2f} us, lowest x1 {outcome[1]:+.3f}, "
                       f"swing {outcome[2]:.3f}", file=sys.stderr, flush=True)
+        if edge_found(outcomes, trial):
+            break
         codes = next_codes(outcomes, trial)
         if not codes:
             break
@@ -378,12 +578,17 @@ def main():
         print(f"tanh_slope_per_v = {k:.5g}")
         print(f"tanh_offset = {b3:.5g}")
         print(f"vu_mv = {1000 * B2 / k:.5g}")
-        release = release_time(folder, settings(env, 0.0))
+        prediction = read_forcing(env, folder, k, b3, vcm)
+        for name in ("forcing", "slope", "leak1", "unit_ua", "fine_step", "trim_step", "trim", "fine"):
+            print(f"predicted_{name} = {prediction[name]:.5g}")
+        release = release_time(folder, settings(env, 0, 0.0))
         print(f"chaos: release at {release:.4f} us", file=sys.stderr)
-        code, kept = search(env, folder, k, b3, vcm, release)
-        print(f"search_code = {code:.5g}")
+        trim = prediction["trim"]
+        code, kept = search(env, folder, k, b3, vcm, trim, prediction["fine"], release)
+        print(f"found_trim = {trim}")
+        print(f"found_fine = {code:.5g}")
         print(f"search_kept_us = {1e6 * kept:.5g}")
-        decks = run_decks(env, k, b3, vcm, code, release)
+        decks = run_decks(env, k, b3, vcm, trim, code, release)
         with ThreadPoolExecutor(max_workers=3) as pool:
             list(pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks))
         runs = [chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "abc"]

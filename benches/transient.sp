@@ -21,13 +21,14 @@ vp2n p2n pre 1m
 rref cm ref 1k
 vth5 th5 ref 80m
 
-* code zero
+* hold and trim codes zero
 vlo lo 0 0
 rlo lo codelo 1k
 
-xdut vdd 0 clk rst pre pre p2p p2n pre pre pre pre
+xdut vdd 0 clk rst rst pre pre p2p p2n pre pre pre pre
 + ref ref ref ref ref ref ref ref th5 ref
 + codelo codelo codelo codelo codelo codelo codelo codelo codelo
++ codelo codelo codelo codelo codelo codelo codelo
 + q1 q2 q3 q4 q5 torrix
 
 .control

@@ -1,7 +1,8 @@
 * Torrix hyperjerk core
 
-.subckt torrix_core vdd vss rst vcm ib_int1 ib_int2 ib_int3 ib_int4 ib_gm ib_tanh ib_mul idac
+.subckt torrix_core vdd vss rst rst4 vcm ib_int1 ib_int2 ib_int3 ib_int4 ib_gm ib_tanh ib_mul idac
 + code0 code1 code2 code3 code4 code5 code6 code7 sign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign
 + prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
 + x1p x1n x2p x2n x3p x3n x4p x4n
 
@@ -11,14 +12,16 @@ xint2 vdd vss x3p x3n x2p x2n prp2 prn2 rst vcm ib_int2 torrix_integrator
 xint3 vdd vss x4p x4n x3p x3n prp3 prn3 rst vcm ib_int3 torrix_integrator
 
 * x4 node, -a1*x3 by crossed inputs
-xint4 vdd vss x3n x3p x4p x4n prp4 prn4 rst vcm ib_int4 torrix_integrator
+* INT4 has its own reset, so that it alone can be released for the trim reading.
+xint4 vdd vss x3n x3p x4p x4n prp4 prn4 rst4 vcm ib_int4 torrix_integrator
 
 * damping, -a2*x4 by crossed inputs
 xdamp vdd vss x4n x4p x4p x4n ib_gm torrix_gm
 
-* nonlinear term b1*x2*tanh(b2*x1 - b3)
+* nonlinear term b1*x2*tanh(b2*x1 - b3) with its coarse trim
 xtanh vdd vss x1p x1n ib_tanh t1p t1n t2p t2n torrix_tanh
-xmult vdd vss x2p x2n t1p t1n t2p t2n x4p x4n ib_mul torrix_multiplier
+xmult vdd vss x2p x2n t1p t1n t2p t2n x4p x4n ib_mul
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign torrix_multiplier
 
 * amplitude hold actuator
 xdac vdd vss idac code0 code1 code2 code3 code4 code5 code6 code7 sign x4p x4n torrix_hold_dac

@@ -69,8 +69,20 @@ Model noise not following the seed
 Search result below the band
    The last search trial accepts a code at which Q settles near -0.133 without an escape, so the sweep stops below the band. The bias added to the result is now 1/4 LSB. 1/8 LSB left tracking to start below the band, and 1/2 LSB overshoots with no leak.
 
+The fine sweep stopped on the escape edge
+   On the model with a leak of 0.012, the first bounded trial of the fine sweep (code -23) escaped about 45 samples into tracking, so the hold restarted every 1,300 samples. The chaotic window sits right on the low escape edge, and slow escapes outlast a 150-sample trial. The controller now adds 2 LSB to the first bounded code before it tracks, which places the orbit inside the window.
+
+Set point chosen on the ideal plant
+   On the leaky model, from the attractor preset, the exceedance fraction of x_th at mid-window is 0.039 to 0.047 for leaks of 0.008 to 0.016, so 1/32 fell in the upper part of the window. The set point is now 1/25, checked against the Lyapunov exponent at all three leaks.
+
+Trim search left a one-sided residual
+   The successive approximation keeps the highest trim code that reads low, so the error it leaves fell between -1 and 0 trim steps. The fine DAC is held half a trim step below zero during the reading, which centres the residual on zero inside the fine span.
+
 Whole circuit
 -------------
+
+Presets missed the attractor through the reset switches
+   With the preset moved to a point on the attractor, (0.116, -0.038, -0.144, 0.011), the held states of the first-cut circuit read (0.029, -0.089, -0.054, 0.093) at tt, and every trial escaped within 0.25 us of release. Each transconductor drives Gm times its held input into its neighbour's node, up to 4.6 uA at x3 = -0.144, and the minimum-size reset switches and the 1 kOhm preset sources left tens of millivolts across them. Reset switches of 12 um (NMOS) and 24 um (PMOS) and 100 Ohm preset sources hold (0.112, -0.049, -0.142, 0.023), whose Q equals the preset's to 1e-4, because the remaining error lies along the flow.
 
 The states escape at every hold code
    At tt the whole circuit left the preset with a growing oscillation and ran to a rail within 0.7 to 2.1 us for every bypass code from -60 to +255 (runs of the chaos bench's run A with the hold tracking from the given code). Low codes end in a growing oscillation and high codes in a monotonic run of x1 to the positive rail, so no code lies between the two failures. An AC run of the tanh cell and the multiplier found the cause: the multiplier's output at 15.9 MHz had fallen to 7 % of its low-frequency value and lagged by 158 degrees, because of squarer devices of L = 4 um at 2.5 uA and a gain-40 output mirror on diodes carrying well under 2 uA. The nonlinear term that folds the trajectory therefore never acted at the oscillator's frequencies.

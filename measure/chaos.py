@@ -126,15 +126,15 @@ def rail_margin(run, vdd, start, stop=None):
 def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
     run_a, run_b, run_c = runs
     starts = [release_time(run, vdd) for run in runs]
-    stop = min(run["time"][-1] for run in runs)
     start = starts[0]
+    end_a = run_a["time"][-1]
     kick = start + kick_after
-    if kick + span > stop + 1e-12:
-        raise MeasureError("the runs end before the kick window closes")
+    if kick + span > min(end_a, run_c["time"][-1]) + 1e-12:
+        raise MeasureError("runs A and C end before the kick window closes")
 
     # A twin that escaped or was preset again separates for the wrong reason, so it counts only if
     # runs A and C stay off the rails and keep their release until the kick window closes.
-    ratio = separation_ratio(run_a, run_c, start, stop, kick, span)
+    ratio = separation_ratio(run_a, run_c, start, end_a, kick, span)
     held = True
     for run, release in ((run_a, starts[0]), (run_c, starts[2])):
         presets = rising_edges(run["time"], run["rst"], vdd / 2)
@@ -147,19 +147,20 @@ def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
     ones = {name: int(bits[name].sum()) for name in STREAMS}
     active = sum(1 for name in STREAMS if 0.2 * bit_count <= ones[name] <= 0.8 * bit_count)
 
-    divergence = divergence_time(run_a, run_b, max(starts[0], starts[1]), stop)
-    keep = window(run_a, start, stop)
+    overlap = min(end_a, run_b["time"][-1])
+    divergence = divergence_time(run_a, run_b, max(starts[0], starts[1]), overlap)
+    keep = window(run_a, start, end_a)
     supply = float(np.mean(run_a["idd"][keep]))
     if supply <= 0:
         raise MeasureError("the supply current is not positive; idd must be the current drawn from vdd")
     result = {
         "idd_ua": 1e6 * supply,
         "active_streams": active if chaotic else 0,
-        "t_div_us": 1e6 * (divergence if divergence is not None else stop - start),
+        "t_div_us": 1e6 * (divergence if divergence is not None else overlap - start),
         "diverged": int(divergence is not None),
         "rail_margin_mv": 1e3 * min(rail_margin(run, vdd, s) for run, s in zip(runs, starts)),
-        "late_swing_ratio": min(late_ratio(run_a, starts[0], stop, late),
-                                late_ratio(run_b, starts[1], stop, late)),
+        "late_swing_ratio": min(late_ratio(run_a, starts[0], end_a, late),
+                                late_ratio(run_b, starts[1], run_b["time"][-1], late)),
         "kick_separation": ratio,
         "x1_swing_mv": 1e3 * swing(run_a["x1"][keep]),
         "restarts": sum(restarts(run, vdd, s) for run, s in zip(runs, starts)),

@@ -1,7 +1,7 @@
 // Torrix amplitude hold
 module torrix_hold #(
     parameter int FRAC         = 8,     // fractional fine code bits, applied by sigma-delta
-    parameter int PRESET_LEN   = 20,    // samples of preset after reset
+    parameter int PRESET_LEN   = 8,     // samples of preset after reset; rst_n stays low until the bias settles
     parameter int TRIM_SETTLE  = 2,     // samples for INT4 to settle after each trim step
     parameter int TRIM_VOTES   = 7,     // CMP4 decisions in each majority vote, odd
     // Fine code held during the trim reading, in LSB. Half a trim step below zero centres the

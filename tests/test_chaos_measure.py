@@ -103,6 +103,36 @@ def test_late_swing_worst_of_both_runs():
     assert late_b["late_swing_ratio"] == pytest.approx(0.25, rel=0.02)
 
 
+def truncated(run, stop):
+    keep = run["time"] <= stop
+    return {name: values[keep] for name, values in run.items()}
+
+
+def test_late_swing_of_a_shorter_twin_from_its_own_end():
+    print("run B ends at 10 us and fades over its own last 2 us")
+    def fading(time):
+        return np.where(time < 8e-6, base(time), 0.25 * base(time))
+    runs = [make_run(base), truncated(make_run(fading), 10e-6), truncated(make_run(kicked(6e-6, 0.1)), 10e-6)]
+    result = measure(runs)
+    assert result["late_swing_ratio"] == pytest.approx(0.25, rel=0.02)
+    print("run A fades between 8 and 10 us only, before its own last 2 us")
+    def dip(time):
+        return np.where((time >= 8e-6) & (time < 10e-6), 0.25 * base(time), base(time))
+    runs = [make_run(dip), truncated(make_run(base), 10e-6), truncated(make_run(kicked(6e-6, 0.1)), 10e-6)]
+    assert measure(runs)["late_swing_ratio"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_run_b_may_end_before_the_kick_window():
+    print("run B ends 4.5 us after release")
+    runs = [make_run(base), truncated(make_run(diverging(3e-6)), 5.5e-6), make_run(kicked(6e-6, 0.1))]
+    result = measure(runs)
+    assert result["t_div_us"] == pytest.approx(2.0, abs=0.02)
+    assert result["active_streams"] == 4
+    print("run C ends inside the kick window")
+    with pytest.raises(chaos.MeasureError):
+        measure([make_run(base), make_run(diverging(3e-6)), truncated(make_run(kicked(6e-6, 0.1)), 8e-6)])
+
+
 def test_rail_margin_worst_in_both_orders():
     near_low = {"x3n": (0.05, 0.7)}
     near_high = {"x2p": (0.5, 1.17)}

@@ -2,6 +2,7 @@
 import importlib.util
 import os
 
+import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -28,14 +29,22 @@ def outcomes_for(held, codes):
 @pytest.mark.parametrize("held", [(-25.0, -5.0), (3.0, 16.0), (150.0, 170.0)])
 def test_search_closes_in_on_the_low_edge(held):
     print(f"held codes {held}")
-    outcomes = outcomes_for(held, bench.SEARCH_FIRST)
-    for _ in range(bench.SEARCH_ROUNDS - 1):
+    outcomes = outcomes_for(held, [held[0] + 40.0 + offset for offset in bench.SEARCH_OFFSETS])
+    for _ in range(3):
         codes = bench.next_codes(outcomes, TRIAL)
         assert codes, "the search stopped with codes left to try"
         outcomes.update(outcomes_for(held, codes))
     code, kept = bench.best_code(outcomes, TRIAL)
     assert kept == TRIAL
     assert held[0] <= code <= held[0] + 4.0
+
+
+def test_edge_needs_a_low_escape_just_below_a_held_code():
+    print("edge of the held codes")
+    assert bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -5.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
+    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -20.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
+    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -5.0: (0.5e-6, 0.0, 2.0)}, TRIAL)
+    assert not bench.edge_found({-5.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
 
 
 def test_widest_swing_wins_in_both_orders():
@@ -60,3 +69,82 @@ def test_next_round_lies_between_low_and_high_escapes():
     codes = bench.next_codes(outcomes, TRIAL)
     assert len(codes) == bench.SEARCH_RUNS
     assert all(-40.0 < code < 40.0 for code in codes)
+
+
+# readings of K with a known answer
+UNIT = 32e-6
+FINE = 7.3e-5
+TRIM = 0.0094
+
+
+def readings(constant=0.005, mixer=0.002, offset1=0.001, leak1=0.012, rate2=3e-4, rate3=-2e-4,
+             unit=UNIT, fine=FINE, trim=TRIM):
+    """Currents into the four held nodes for the five readings of the bench."""
+    def node_currents(x1, x3=0.0, code=0, trim_code=0):
+        tanh = np.tanh(bench.B2 * x1 - bench.B3)
+        rate1 = offset1 - leak1 * x1
+        rate4 = constant + mixer * tanh - bench.A1 * x3 + code * fine + trim_code * trim
+        return {1: rate1 * unit, 2: rate2 * unit, 3: rate3 * unit, 4: rate4 * unit}
+    x1_a, x1_b = bench.READ_X1
+    return {"x1a": node_currents(x1_a), "x1b": node_currents(x1_b),
+            "code": node_currents(x1_a, code=bench.READ_CODE),
+            "trim": node_currents(x1_a, trim_code=bench.READ_TRIM),
+            "x3": node_currents(x1_a, x3=bench.READ_X3)}
+
+
+def expected_forcing(constant=0.005, mixer=0.002, offset1=0.001, rate2=3e-4, rate3=-2e-4):
+    return (constant + bench.A1 * rate2 + bench.A2 * rate3
+            + (mixer - bench.B1 * offset1) * bench.MEAN_TANH)
+
+
+def test_prediction_recovers_a_known_forcing():
+    print("known forcing from synthetic readings")
+    result = bench.predict_codes(readings(), *bench.READ_X1)
+    assert result["unit_ua"] == pytest.approx(1e6 * UNIT, rel=1e-9)
+    assert result["fine_step"] == pytest.approx(FINE, rel=1e-9)
+    assert result["trim_step"] == pytest.approx(TRIM, rel=1e-9)
+    assert result["leak1"] == pytest.approx(0.012, rel=1e-9)
+    assert result["forcing"] == pytest.approx(expected_forcing(), rel=1e-9)
+    total = result["forcing"] + result["trim"] * TRIM + result["fine"] * FINE
+    assert total == pytest.approx(bench.WINDOW_CENTRE, abs=0.01 * FINE)
+    assert abs(result["fine"]) <= TRIM / FINE / 2 + 0.01
+
+
+@pytest.mark.parametrize("mixer, offset1", [(0.004, 0.0), (0.0, 0.002), (-0.003, 0.001)])
+def test_tanh_weighted_part_follows_the_mean_tanh(mixer, offset1):
+    print(f"mixer offset {mixer}, INT1 offset {offset1}")
+    result = bench.predict_codes(readings(mixer=mixer, offset1=offset1), *bench.READ_X1)
+    assert result["slope"] == pytest.approx(mixer - bench.B1 * offset1, abs=1e-12)
+    assert result["forcing"] == pytest.approx(expected_forcing(mixer=mixer, offset1=offset1), rel=1e-9)
+
+
+def test_prediction_codes_move_with_the_sign_of_the_forcing():
+    print("forcing of either sign")
+    high = bench.predict_codes(readings(constant=0.1), *bench.READ_X1)
+    low = bench.predict_codes(readings(constant=-0.1), *bench.READ_X1)
+    assert high["trim"] < 0 < low["trim"]
+    assert high["trim"] == pytest.approx(-(0.1 - bench.WINDOW_CENTRE) / TRIM, abs=1.0)
+
+
+def test_prediction_refuses_steps_of_the_wrong_sign():
+    print("a DAC or an x3 step of the wrong sign")
+    with pytest.raises(bench.BenchError):
+        bench.predict_codes(readings(fine=-FINE), *bench.READ_X1)
+    with pytest.raises(bench.BenchError):
+        bench.predict_codes(readings(trim=-TRIM), *bench.READ_X1)
+    with pytest.raises(bench.BenchError):
+        bench.predict_codes(readings(unit=-UNIT), *bench.READ_X1)
+
+
+def test_reading_lines_are_parsed_and_garbled_ones_fail():
+    print("reading lines of the log")
+    lines = [f"reading {name} {index} {1e-9 * index:.6E}" for name in ("x1a", "x1b", "code", "trim", "x3")
+             for index in range(1, 5)]
+    parsed = bench.parse_readings("\n".join(["noise"] + lines))
+    assert parsed["x3"][4] == pytest.approx(4e-9)
+    with pytest.raises(bench.BenchError):
+        bench.parse_readings("\n".join(lines[:-1]))
+    with pytest.raises(bench.BenchError):
+        bench.parse_readings("\n".join(lines[:-1] + ["reading x3 4 nan-ish"]))
+    with pytest.raises(bench.BenchError):
+        bench.parse_readings("\n".join(lines[:-1] + ["reading x3 4 nan"]))

@@ -56,8 +56,8 @@ Aout [{bits("d_", OUTPUTS)}] [{" ".join(OUTPUTS)}] tovolts
 .control
 set num_threads=1
 tran 1n 6u
-meas tran preset_early find v(pre) at=1.5u
-meas tran preset4_early find v(pre4) at=1.5u
+meas tran preset_early find v(pre) at=0.8u
+meas tran preset4_early find v(pre4) at=0.8u
 meas tran phase_max max v(tph) from=0 to=6u
 {chr(10).join(measures)}
 let code_mean = (m_c0 + 2*m_c1 + 4*m_c2 + 8*m_c3 + 16*m_c4 + 32*m_c5 + 64*m_c6 + 128*m_c7)/1.2

@@ -1,4 +1,4 @@
-"""Stream references of the chaos bench against the ideal orbit of the model"""
+"""Stream references of the chaos bench against the orbit of the model"""
 import importlib.util
 import subprocess
 from pathlib import Path
@@ -19,9 +19,11 @@ def orbit(tmp_path_factory):
     subprocess.run(["make", "-f", "model/model.mk", "model"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     folder = tmp_path_factory.mktemp("orbit")
     trace = folder / "orbit.trace"
-    print("running the ideal orbit from the preset, 5000 samples")
+    print("running the leaky orbit from the preset at the window centre, 5000 samples")
+    presets = [f"+p{index}={value}" for index, value in enumerate(bench.PRESET, start=1)]
     subprocess.run([str(BINARY), f"+trace={trace}", f"+bits={folder / 'orbit.bits'}", "+hold=0",
-                    "+samples=5000", f"+p1={bench.PRESET[0]}"], check=True, capture_output=True, timeout=300)
+                    "+samples=5000", f"+eps={bench.DESIGN_LEAK}", f"+k={bench.WINDOW_CENTRE}"] + presets,
+                   check=True, capture_output=True, timeout=300)
     data = np.loadtxt(trace)
     assert data.shape[0] == 5000
     return data[200:, 1:5]

@@ -108,7 +108,7 @@ module hold_tb;
             @(posedge clk);
             #1 samples++;
         end
-        check(samples == 20, $sformatf("preset lasts 20 samples before INT4 is released (%0d)", samples));
+        check(samples == 8, $sformatf("preset lasts 8 samples before INT4 is released (%0d)", samples));
         check(preset === 1'b1, "INT1 to INT3 held during the trim reading");
         while (trim_phase && samples < 400) begin
             @(posedge clk);
@@ -175,7 +175,7 @@ module hold_tb;
         check(phase_seen, "the restart reads the trim again");
         check(valid === 1'b1, $sformatf("valid returns %0d samples after the restart", samples));
 
-        // bypass: both presets for 20 samples, released together with the codes on the DACs
+        // bypass: both presets for 8 samples, released together with the codes on the DACs
         $display("phase: bypass");
         @(negedge clk);
         bypass = 1'b1;
@@ -197,7 +197,7 @@ module hold_tb;
             if (trim_phase) phase_seen = 1'b1;
             if (preset !== preset4) split_release = 1'b1;
         end
-        check(samples == 20, $sformatf("bypass preset lasts 20 samples (%0d)", samples));
+        check(samples == 8, $sformatf("bypass preset lasts 8 samples (%0d)", samples));
         check(!phase_seen, "no trim phase under bypass");
         check(!split_release && preset4 === 1'b0, "both presets drop together");
         check(trim_code() == -27, $sformatf("bypass trim on the DAC at release (%0d)", trim_code()));
