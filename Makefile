@@ -1,8 +1,10 @@
 # Torrix build and sign-off
 
 PYTHON  ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/torrix.toml
+CORE    := signoff/nonlinear_core.toml
 RUN_TT  := build/signoff/torrix.sim.chaos/spec/chaos/tt
 
 include model/model.mk
@@ -10,7 +12,7 @@ include model/model.mk
 PACKAGES := numpy scipy matplotlib pytest
 TOOLS    := ngspice verilator iverilog $(SIGNOFF)
 
-.PHONY: all deps logic sim hold-start test signoff check clean
+.PHONY: all deps logic layout pictures sim hold-start test signoff check clean
 
 # simulate the whole circuit at typical, then keep its bits and a plot of x1
 all: sim
@@ -23,10 +25,20 @@ deps:
 	        echo "missing Python packages; install them with: $(PYTHON) -m pip install $(PACKAGES)"; exit 1; }; }
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { \
 	    echo "missing tool: $$tool (the README lists what the project needs)"; exit 1; }; done
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { \
+	    echo "$(LAYOUT_PYTHON) has no klayout module; set PYTHON_EXE to a Python that has it"; exit 1; }
+
+# draw the nonlinear core; every signoff run reads these GDS files
+layout: deps
+	$(LAYOUT_PYTHON) layout/nonlinear_core.py build/layout
+
+# redraw the layout pictures of the datasheet
+pictures: layout
+	$(LAYOUT_PYTHON) layout/nonlinear_core.py build/layout --pictures doc
 
 logic: deps logic_cosim
 
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) chaos --corner tt --samples 0
 	$(PYTHON) measure/plot_run.py $(RUN_TT)/run_a.dat build/torrix_tt
 
@@ -37,12 +49,14 @@ hold-start: logic
 test: deps logic model
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps logic model
+signoff: deps logic model layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 # build everything from source, sign off, then run the project's own tests
-check: deps logic model
+check: deps logic model layout
 	status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(PYTHON) -m pytest -q -rxX tests || status=1; \
 	exit $$status

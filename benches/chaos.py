@@ -49,12 +49,14 @@ WINDOW_CENTRE = -0.117 * DESIGN_LEAK
 TRIM_MAX = 63
 FINE_MAX = 255.0
 
-# one round of trials around the predicted fine code, and a second that closes in on the low edge
+# trials around the predicted fine code, reaching further below it, because the circuit's window sat
+# 30 to 40 LSB below the prediction at tt; then rounds that close in on the low edge
 SEARCH_RUNS = 6
-SEARCH_ROUNDS = 2
-SEARCH_OFFSETS = (-25.0, -15.0, -5.0, 5.0, 15.0, 25.0)
-TRIAL_US = 2.0
-ESCAPE_LOW = -0.15
+SEARCH_ROUNDS = 3
+SEARCH_OFFSETS = (-75.0, -55.0, -35.0, -15.0, 5.0, 25.0)
+TRIAL_US = 1.5
+# an escape with x1 below this, in units, came from a code that was too low
+ESCAPE_LOW = 0.0
 SETTLE_US = 0.8
 
 CALIBRATION = """Torrix chaos bench, tanh replica
@@ -485,7 +487,12 @@ def run_decks(env, k, b3, vcm, trim, code, release, after=None, names="abc"):
 
 
 def trial_outcome(path, vdd, trial, k, b3):
-    """Time kept off the rails after release, the lowest x1 before the escape and the settled x1 swing, in units."""
+    """Time kept off the rails after release, x1 when the escape began and the settled x1 swing, in units.
+
+    A code too high lets x1 run up to the positive rail, and a code too low lets the oscillation grow until
+    a state reaches a rail with x1 low, so the sign of x1 at the escape tells the two apart. The lowest x1
+    before the escape does not, because the first swing from the preset reaches -0.2 in both.
+    """
     run = chaos.load_run(path)
     start = chaos.release_time(run, vdd)
     after = run["time"] > start
@@ -500,7 +507,7 @@ def trial_outcome(path, vdd, trial, k, b3):
     x1 = (k * run["x1"][before] + B3 - b3) / B2
     settled = run["time"][before] > start + SETTLE_US * 1e-6
     swing = float(np.ptp(x1[settled])) if settled.sum() > 1 else 0.0
-    return kept, float(x1.min()), swing
+    return kept, float(x1[-1]), swing
 
 
 def next_codes(outcomes, trial):
@@ -512,8 +519,8 @@ def next_codes(outcomes, trial):
     so once a code holds the next round closes in on the low edge.
     """
     held = sorted(code for code, (kept, _, _) in outcomes.items() if kept >= trial)
-    low = [code for code, (kept, lowest, _) in outcomes.items() if kept < trial and lowest < ESCAPE_LOW]
-    high = [code for code, (kept, lowest, _) in outcomes.items() if kept < trial and lowest >= ESCAPE_LOW]
+    low = [code for code, (kept, x1, _) in outcomes.items() if kept < trial and x1 < ESCAPE_LOW]
+    high = [code for code, (kept, x1, _) in outcomes.items() if kept < trial and x1 >= ESCAPE_LOW]
     if held:
         below = max([code for code in low if code < held[0]], default=held[0] - 16.0)
         above = held[0]
@@ -526,10 +533,10 @@ def next_codes(outcomes, trial):
 
 
 def edge_found(outcomes, trial):
-    """True once a held code has a code just below it that escaped low."""
+    """True once a held code has a code within 4 LSB below it that escaped low."""
     held = sorted(code for code, (kept, _, _) in outcomes.items() if kept >= trial)
-    low = [code for code, (kept, lowest, _) in outcomes.items() if kept < trial and lowest < ESCAPE_LOW]
-    return bool(held) and any(held[0] - 6.0 <= code < held[0] for code in low)
+    low = [code for code, (kept, x1, _) in outcomes.items() if kept < trial and x1 < ESCAPE_LOW]
+    return bool(held) and any(held[0] - 4.0 <= code < held[0] for code in low)
 
 
 def best_code(outcomes, trial):
@@ -558,7 +565,7 @@ def search(env, folder, k, b3, vcm, trim, predicted, release):
         with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
             for code, outcome in pool.map(one, codes):
                 outcomes[code] = outcome
-                print(f"chaos: code {code:+.2f} kept {1e6 * outcome[0]:.2f} us, lowest x1 {outcome[1]:+.3f}, "
+                print(f"chaos: code {code:+.2f} kept {1e6 * outcome[0]:.2f} us, x1 at the end {outcome[1]:+.3f}, "
                       f"swing {outcome[2]:.3f}", file=sys.stderr, flush=True)
         if edge_found(outcomes, trial):
             break

@@ -7,13 +7,15 @@
 + x1p x1n x2p x2n x3p x3n x4p x4n
 
 * integrator chain, x1' = x2, x2' = x3, x3' = x4
-xint1 vdd vss x2p x2n x1p x1n prp1 prn1 rst vcm ib_int1 torrix_integrator
-xint2 vdd vss x3p x3n x2p x2n prp2 prn2 rst vcm ib_int2 torrix_integrator
-xint3 vdd vss x4p x4n x3p x3n prp3 prn3 rst vcm ib_int3 torrix_integrator
+* Each capacitor is sized for the load that follows it, so that the four unity-gain frequencies match.
+xint1 vdd vss x2p x2n x1p x1n prp1 prn1 rst vcm ib_int1 torrix_integrator wcap=10.02u lleak=400u
+xint2 vdd vss x3p x3n x2p x2n prp2 prn2 rst vcm ib_int2 torrix_integrator wcap=11.27u lleak=400u
+xint3 vdd vss x4p x4n x3p x3n prp3 prn3 rst vcm ib_int3 torrix_integrator wcap=10.23u lleak=400u
 
 * x4 node, -a1*x3 by crossed inputs
-* INT4 has its own reset, so that it alone can be released for the trim reading.
-xint4 vdd vss x3n x3p x4p x4n prp4 prn4 rst4 vcm ib_int4 torrix_integrator
+* INT4 has its own reset, so that it alone can be released for the trim reading. Its leak resistor
+* is longer, because the damping cell, multiplier and hold DAC add their output conductance here.
+xint4 vdd vss x3n x3p x4p x4n prp4 prn4 rst4 vcm ib_int4 torrix_integrator wcap=8.2u lleak=760u
 
 * damping, -a2*x4 by crossed inputs
 xdamp vdd vss x4n x4p x4p x4n ib_gm torrix_gm

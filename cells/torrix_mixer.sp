@@ -1,5 +1,5 @@
 * Torrix multiplier mixer
-.subckt torrix_mixer vdd vss x2p x2n ibias in1 in2 in3 in4 ref1 ref2 ref3 ref4 sump sumn outp outn rin rref rout
+.subckt torrix_mixer vdd vss x2p x2n ibias in1 in2 in3 in4 ref1 ref2 ref3 ref4 sump sumn outp outn rin rref rout itrim
 
 * bias diode, 1.25 uA a finger
 Xmb ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 10 uA from ib_mul
@@ -19,6 +19,9 @@ Xpr4 ref4 pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u 
 Xprr rref pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2 for the replica
 Xpri rin pref vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ 2.25 I0, exactly its pedestal
 Xpro rout rout vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u $ diode, 2 s(0)
+
+* trim DAC reference
+Xptr itrim pref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of pref, 0.8 uA into the trim DAC diode with its drain at 0.46 V
 
 * sum-node pedestals, 3.25 s(0)
 * Each sum node carries 2 (s(a) + s(-a)) = 4 s(0) + a^2/(4 I0). The pedestal copies 1.625 times the replica
@@ -49,15 +52,15 @@ Xpcbd vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u p
 
 * sum-node diodes, cascoded at the same drain voltage as the output devices
 * Each diode gate is fed through a resistor to a capacitor, so the sum node leads the diode current by a
-* zero near 40 MHz. This cancels most of the delay of the squarers and the output stage at 15.9 MHz.
+* zero near 28 MHz. This cancels most of the delay of the squarers and the output stage at 15.9 MHz.
 Xpdp xp gsp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ diode, delta to delta + 5 uA
 Xpcd sump vcp xp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode diode, density of pcp
 XRzp sump gsp vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Czp
-Xczp gsp vdd cap_cmim w=6u l=6u $ about 55 fF
+Xczp gsp vdd cap_cmim w=7.5u l=7.5u $ about 85 fF, retuned for the squarers of L = 1.4
 Xpdn yp gsn vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ diode, delta to delta + 5 uA
 Xpcdn sumn vcp yp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode diode, density of pcn2
 XRzn sumn gsn vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Czn
-Xczn gsn vdd cap_cmim w=6u l=6u $ about 55 fF
+Xczn gsn vdd cap_cmim w=7.5u l=7.5u $ about 85 fF
 
 * class-AB output, gain 8 from each sum node
 * sump carries P' + delta and sumn carries N' + delta. Each is sourced into one output and sunk from the
@@ -120,4 +123,5 @@ Cw24 gnp vss 2f
 Cw25 gnn vss 2f
 Cw26 vcp vss 5f
 Cw27 rout vss 4f
+Cw28 itrim vss 2f
 .ends torrix_mixer

@@ -11,13 +11,14 @@ B2 = 2.5
 X1_RANGE = (-0.27, 0.56)
 X2_SPAN = 0.55
 DAC_SPAN_UNITS = 0.01875
+TRIM_CODES = 63
 
 
 class FitError(Exception):
     pass
 
 
-def load(path, columns):
+def load(path, columns, rows=20):
     if not os.path.isfile(path):
         raise FitError(f"missing data file {path}")
     try:
@@ -25,8 +26,8 @@ def load(path, columns):
     except ValueError as err:
         raise FitError(f"unreadable data file {path}: {err}")
     # wrdata writes a scale column before every vector
-    if data.shape[0] < 20 or data.shape[1] != 2 * columns:
-        raise FitError(f"{path} holds {data.shape}, expected {2 * columns} columns and 20 rows or more")
+    if data.shape[0] < rows or data.shape[1] != 2 * columns:
+        raise FitError(f"{path} holds {data.shape}, expected {2 * columns} columns and {rows} rows or more")
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path} holds non-finite values")
     return data[:, 1::2]
@@ -67,7 +68,53 @@ def fit_tanh(v1, i1):
     return {"amplitude": amplitude, "k": k, "b3": b3, "error_pct": error_pct}
 
 
-def fit_multiplier(v1, v2, i1, i_d):
+def reference_gm(v3, i_gm):
+    """Transconductance of the integrator from its input step, the unit of the x4 rate."""
+    v3 = np.asarray(v3, float)
+    i_gm = np.asarray(i_gm, float)
+    if v3.size < 2 or np.ptp(v3) <= 0:
+        raise FitError("the Gm step has no input swing")
+    gm = float(np.polyfit(v3, i_gm, 1)[0])
+    if not gm > 0:
+        raise FitError(f"integrator Gm is not positive ({gm})")
+    return gm
+
+
+def zero_output(v1, i_d, k, b3, gm):
+    """Largest zero-input output over the x1 range, in units of Gm*V_u."""
+    vu = B2 / k
+    x1 = np.asarray(v1, float) / vu
+    inside = (x1 >= X1_RANGE[0] - 1e-9) & (x1 <= X1_RANGE[1] + 1e-9)
+    if inside.sum() < 5:
+        raise FitError("too few zero-input points inside the x1 range")
+    return float(np.max(np.abs(np.asarray(i_d, float)[inside])) / (gm * vu))
+
+
+def trim_steps(codes, i_d, k, gm, early=None):
+    """Step, span and monotonicity of the coarse trim, referred to the x4 rate."""
+    codes = np.asarray(codes, float)
+    i_d = np.asarray(i_d, float)
+    expected = np.arange(-TRIM_CODES, TRIM_CODES + 1)
+    if codes.size != expected.size or not np.allclose(codes, expected):
+        raise FitError(f"trim sweep holds {codes.size} codes, expected every code from -{TRIM_CODES} to {TRIM_CODES}")
+    unit = gm * B2 / k
+    steps = np.diff(i_d)
+    if early is not None:
+        drift = np.max(np.abs(i_d - np.asarray(early, float)))
+        if drift > 0.1 * abs(np.median(steps)):
+            raise FitError(f"trim sweep still moves by {drift:.3g} A within a code")
+    zero = i_d[TRIM_CODES]
+    span = min(i_d[-1] - zero, zero - i_d[0])
+    if span <= 0:
+        raise FitError("the trim does not raise the output with the code")
+    return {"step_units": float((i_d[-1] - i_d[0]) / (2 * TRIM_CODES) / unit),
+            "step_min_units": float(np.min(steps) / unit),
+            "step_max_units": float(np.max(steps) / unit),
+            "span_units": float(span / unit),
+            "monotonic": bool(np.all(steps > 0))}
+
+
+def fit_multiplier(v1, v2, i1, i_d, gm=GM):
     """Gain b1 and the zero-input residual of the multiplier, against the tanh fitted from i1."""
     tanh_fit = fit_tanh(v1[np.isclose(v2, v2[np.argmin(np.abs(v2))])],
                         i1[np.isclose(v2, v2[np.argmin(np.abs(v2))])])
@@ -83,7 +130,7 @@ def fit_multiplier(v1, v2, i1, i_d):
     zero_pick = zero_rows & in_x1
     if zero_pick.sum() < 5:
         raise FitError("too few v2 = 0 points inside the x1 range")
-    zero_units = np.max(np.abs(i_d[zero_pick])) / (GM * vu)
+    zero_units = np.max(np.abs(i_d[zero_pick])) / (gm * vu)
 
     # Gain on the x1 and x2 ranges, with the residual at v2 = 0 taken out point by point.
     residual_at = dict(zip(np.round(v1[zero_rows], 9), i_d[zero_rows]))
@@ -93,7 +140,7 @@ def fit_multiplier(v1, v2, i1, i_d):
     offset = np.array([residual_at.get(round(v, 9), np.nan) for v in v1[pick]])
     if not np.all(np.isfinite(offset)):
         raise FitError("x1 grids differ between the v2 sweeps")
-    ideal = GM * v2[pick] * np.tanh(k * v1[pick] - b3)
+    ideal = gm * v2[pick] * np.tanh(k * v1[pick] - b3)
     signal = i_d[pick] - offset
     b1 = float(np.dot(signal, ideal) / np.dot(ideal, ideal))
     shape_error_pct = 100 * np.max(np.abs(signal - b1 * ideal)) / np.max(np.abs(b1 * ideal))
@@ -117,12 +164,30 @@ def main(argv):
             print(f"fit_error_pct = {fit['error_pct']:.4g}")
         else:
             print("fitting the multiplier", file=sys.stderr)
+            step = load(os.path.join(run_dir, "gm.txt"), 2, rows=2)
             data = load(os.path.join(run_dir, "multiplier.txt"), 4)
-            fit = fit_multiplier(*(data[:, n] for n in range(4)))
+            untrimmed = load(os.path.join(run_dir, "untrimmed.txt"), 2)
+            sweep = load(os.path.join(run_dir, "trim.txt"), 3)
+            picked = load(os.path.join(run_dir, "code.txt"), 2, rows=1)
+            if picked.shape[0] != 1:
+                raise FitError(f"code.txt holds {picked.shape[0]} rows, expected the one picked code")
+            gm = reference_gm(step[:, 0], step[:, 1])
+            fit = fit_multiplier(*(data[:, n] for n in range(4)), gm=gm)
+            before = zero_output(untrimmed[:, 0], untrimmed[:, 1], fit["k"], fit["b3"], gm)
+            trim = trim_steps(sweep[:, 0], sweep[:, 1], fit["k"], gm, early=sweep[:, 2])
+            print(f"gm_us = {1e6 * gm:.5g}")
             print(f"slope_per_v = {fit['k']:.5g}")
             print(f"offset = {fit['b3']:.5g}")
             print(f"b1 = {fit['b1']:.5g}")
             print(f"zero_units = {fit['zero_units']:.5g}")
+            print(f"untrimmed_zero_units = {before:.5g}")
+            print(f"trim_code = {picked[0, 0]:.0f}")
+            print(f"trim_step_units = {trim['step_units']:.5g}")
+            print(f"trim_step_min_units = {trim['step_min_units']:.5g}")
+            print(f"trim_step_max_units = {trim['step_max_units']:.5g}")
+            print(f"trim_span_units = {trim['span_units']:.5g}")
+            print(f"trim_monotonic = {int(trim['monotonic'])}")
+            print(f"untrimmed_over_span = {before / trim['span_units']:.5g}")
             print(f"shape_error_pct = {fit['shape_error_pct']:.4g}")
     except FitError as err:
         print(f"multiplier_fit: {err}", file=sys.stderr)

@@ -41,10 +41,10 @@ def test_search_closes_in_on_the_low_edge(held):
 
 def test_edge_needs_a_low_escape_just_below_a_held_code():
     print("edge of the held codes")
-    assert bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -5.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
-    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -20.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
-    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -5.0: (0.5e-6, 0.0, 2.0)}, TRIAL)
-    assert not bench.edge_found({-5.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
+    assert bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -3.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
+    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -5.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
+    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -3.0: (0.5e-6, 0.9, 2.0)}, TRIAL)
+    assert not bench.edge_found({-3.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
 
 
 def test_widest_swing_wins_in_both_orders():

@@ -86,14 +86,101 @@ def test_zero_units_picks_the_worst(sign):
     assert result["b1"] == pytest.approx(2.0, rel=1e-3)
 
 
+def trim_data(step=0.3e-6, zero=0.0, bow=0.0):
+    codes = np.arange(-fit.TRIM_CODES, fit.TRIM_CODES + 1, dtype=float)
+    return codes, zero + step * codes + bow * np.sin(np.pi * codes / 32)
+
+
+def test_reference_gm_known_answer():
+    print("checking the integrator Gm from a two-point step")
+    assert fit.reference_gm([-0.02, 0.02], [-1.6e-6, 1.6e-6]) == pytest.approx(80e-6, rel=1e-9)
+    assert fit.reference_gm([-0.02, 0.02], [-0.8e-6, 0.8e-6]) == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_reference_gm_refuses_a_swapped_sign():
+    print("checking that a negative Gm is refused")
+    with pytest.raises(fit.FitError):
+        fit.reference_gm([-0.02, 0.02], [1.6e-6, -1.6e-6])
+
+
+def test_gain_follows_the_measured_gm():
+    print("checking that b1 is referred to the Gm that is passed in")
+    result = fit.fit_multiplier(*multiplier_data(b1=2.0), gm=2 * fit.GM)
+    assert result["b1"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_zero_output_known_answer():
+    print("checking the zero-input output against a known offset")
+    k, gm = 6.5, 80e-6
+    vu = fit.B2 / k
+    v1 = np.linspace(-0.5, 0.5, 101)
+    i_d = np.full_like(v1, 0.1 * gm * vu)
+    assert fit.zero_output(v1, i_d, k, 0.55, gm) == pytest.approx(0.1, rel=1e-6)
+    assert fit.zero_output(v1, -i_d, k, 0.55, gm) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_trim_known_answer():
+    print("checking the trim step and span against a straight line")
+    k, gm = 6.5, 80e-6
+    unit = gm * fit.B2 / k
+    result = fit.trim_steps(*trim_data(step=0.3e-6, zero=1e-6), k, gm)
+    assert result["step_units"] == pytest.approx(0.3e-6 / unit, rel=1e-9)
+    assert result["span_units"] == pytest.approx(63 * 0.3e-6 / unit, rel=1e-9)
+    assert result["monotonic"]
+
+
+@pytest.mark.parametrize("direction", [1.0, -1.0])
+def test_trim_span_takes_the_shorter_side(direction):
+    print("checking that the span is the shorter reach, both orders")
+    codes, i_d = trim_data(step=0.3e-6)
+    i_d = i_d + direction * 0.1e-6 * (codes > 0) * codes / 63
+    result = fit.trim_steps(codes, i_d, 6.5, 80e-6)
+    unit = 80e-6 * fit.B2 / 6.5
+    shorter = 63 * 0.3e-6 + min(0.0, direction * 0.1e-6)
+    assert result["span_units"] == pytest.approx(shorter / unit, rel=1e-9)
+
+
+def test_trim_catches_a_missing_code():
+    print("checking that a non-monotonic trim shows")
+    codes, i_d = trim_data()
+    i_d[100] = i_d[98]
+    assert not fit.trim_steps(codes, i_d, 6.5, 80e-6)["monotonic"]
+
+
+def test_trim_refuses_bad_sweeps():
+    print("checking that a short, reversed or unsettled sweep is refused")
+    codes, i_d = trim_data()
+    with pytest.raises(fit.FitError):
+        fit.trim_steps(codes[1:], i_d[1:], 6.5, 80e-6)
+    with pytest.raises(fit.FitError):
+        fit.trim_steps(codes, -i_d, 6.5, 80e-6)
+    with pytest.raises(fit.FitError):
+        fit.trim_steps(codes, i_d, 6.5, 80e-6, early=i_d + 0.2e-6)
+
+
+def write_multiplier_run(path, picked=3, untrimmed_offset=1e-6):
+    write_columns(path / "multiplier.txt", multiplier_data())
+    write_columns(path / "gm.txt", [np.array([-0.02, 0.02]), np.array([-1.6e-6, 1.6e-6])])
+    v1 = np.linspace(-0.5, 0.5, 101)
+    write_columns(path / "untrimmed.txt", [v1, np.full_like(v1, untrimmed_offset)])
+    codes, i_d = trim_data()
+    write_columns(path / "trim.txt", [codes, i_d, i_d])
+    write_columns(path / "code.txt", [np.array([float(picked)]), np.array([abs(float(picked))])])
+
+
 def test_script_prints_figures(tmp_path):
     print("checking the script end to end")
-    write_columns(tmp_path / "multiplier.txt", multiplier_data())
+    write_multiplier_run(tmp_path, picked=-3)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     run = subprocess.run([sys.executable, SCRIPT, "multiplier"], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.strip().splitlines())
+    vu = fit.B2 / 6.5
     assert float(figures["b1"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(figures["trim_code"]) == -3
+    assert float(figures["untrimmed_zero_units"]) == pytest.approx(1e-6 / (80e-6 * vu), rel=1e-3)
+    assert float(figures["trim_step_units"]) == pytest.approx(0.3e-6 / (80e-6 * vu), rel=1e-3)
+    assert float(figures["untrimmed_over_span"]) == pytest.approx(1e-6 / (63 * 0.3e-6), rel=1e-3)
     write_columns(tmp_path / "tanh.txt", tanh_data())
     run = subprocess.run([sys.executable, SCRIPT, "tanh"], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
@@ -102,10 +189,28 @@ def test_script_prints_figures(tmp_path):
     assert float(figures["vu_mv"]) == pytest.approx(1000 * 2.5 / 6.5, rel=1e-3)
 
 
+@pytest.mark.parametrize("name", ["gm.txt", "untrimmed.txt", "trim.txt", "code.txt"])
+@pytest.mark.parametrize("content", [None, "garbage here\n", "1 2\n"])
+def test_script_fails_on_a_bad_side_file(tmp_path, name, content):
+    print(f"checking that a missing or garbled {name} fails")
+    write_multiplier_run(tmp_path)
+    if content is None:
+        (tmp_path / name).unlink()
+    else:
+        (tmp_path / name).write_text(content)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, SCRIPT, "multiplier"], env=env, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "= " not in run.stdout
+
+
 @pytest.mark.parametrize("content", [None, "", "garbage here\n", "1 2 3\n4 5 6\n", "nan " * 8 + "\n"])
 def test_script_fails_on_bad_input(tmp_path, content):
     print("checking that a missing or garbled file fails")
-    if content is not None:
+    write_multiplier_run(tmp_path)
+    if content is None:
+        (tmp_path / "multiplier.txt").unlink()
+    else:
         (tmp_path / "multiplier.txt").write_text(content)
         (tmp_path / "tanh.txt").write_text(content)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
