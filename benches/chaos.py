@@ -49,15 +49,17 @@ WINDOW_CENTRE = -0.117 * DESIGN_LEAK
 TRIM_MAX = 63
 FINE_MAX = 255.0
 
-# trials around the predicted fine code, reaching further below it, because the circuit's window sat
-# 30 to 40 LSB below the prediction at tt; then rounds that close in on the low edge
+# trials around the predicted fine code, reaching further below it, because the circuit's bounded band
+# sat 30 to 60 LSB below the prediction at tt; then a round across the band that held
 SEARCH_RUNS = 6
-SEARCH_ROUNDS = 3
+SEARCH_ROUNDS = 2
 SEARCH_OFFSETS = (-75.0, -55.0, -35.0, -15.0, 5.0, 25.0)
 TRIAL_US = 1.5
-# an escape with x1 below this, in units, came from a code that was too low
-ESCAPE_LOW = 0.0
+# an escape that ends with x1 below this, in units, came from a code that was too low
+ESCAPE_LOW = 1.0
 SETTLE_US = 0.8
+# x1 peak-to-peak of the chaotic orbit on the model at a leak of 0.012, in units
+CHAOTIC_SWING = 0.80
 
 CALIBRATION = """Torrix chaos bench, tanh replica
 .include {header}
@@ -172,6 +174,7 @@ save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(x
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(clk) v(rst) v(lvalid) i(Vdd) v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(lsign)
 + v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ltsign) v(ltphase)
 tran 0.5n {stop}u
+rusage totaltime
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
@@ -440,6 +443,14 @@ def bypass(trim, code, vdd, enable=True):
     return "\n".join(lines), names, trim_names
 
 
+def analysis_seconds(log):
+    """Analysis time that ngspice reports for one run, which the README records for the slow corner."""
+    found = [line.split("=")[1] for line in log.splitlines() if line.startswith("Total analysis time")]
+    if len(found) != 1:
+        raise BenchError("the run printed no analysis time")
+    return float(found[0])
+
+
 def release_time(folder, common):
     text = run_ngspice(TIMING.format(**common), folder, "timing")
     found = [line.split()[1] for line in text.splitlines() if line.startswith("logic_release")]
@@ -489,9 +500,10 @@ def run_decks(env, k, b3, vcm, trim, code, release, after=None, names="abc"):
 def trial_outcome(path, vdd, trial, k, b3):
     """Time kept off the rails after release, x1 when the escape began and the settled x1 swing, in units.
 
-    A code too high lets x1 run up to the positive rail, and a code too low lets the oscillation grow until
-    a state reaches a rail with x1 low, so the sign of x1 at the escape tells the two apart. The lowest x1
-    before the escape does not, because the first swing from the preset reaches -0.2 in both.
+    A code too high lets x1 itself run up to the positive rail, and a code too low lets the oscillation
+    grow until another state reaches a rail while x1 is still moderate, so x1 at the escape tells the two
+    apart. The lowest x1 before the escape does not, because the first swing from the preset reaches -0.2
+    in both.
     """
     run = chaos.load_run(path)
     start = chaos.release_time(run, vdd)
@@ -511,19 +523,18 @@ def trial_outcome(path, vdd, trial, k, b3):
 
 
 def next_codes(outcomes, trial):
-    """Codes of the next round, between the highest code that escaped low and the lowest that escaped high.
+    """Codes of the next round: across the band of held codes, or between the two kinds of escape.
 
-    A code too low lets the oscillation grow until it escapes with a deep negative swing of x1, and a code
-    too high lets x1 run up to the positive rail without one, so the escape type brackets the codes that hold.
-    With leaky integrators the chaotic codes are the lowest that hold, and the orbit above them is periodic,
-    so once a code holds the next round closes in on the low edge.
+    A code too low lets the oscillation grow until it escapes, and a code too high lets x1 run up to the
+    positive rail, so the escape type brackets the codes that hold. Once some codes hold, the next round
+    fills the band between the nearest escapes on either side, where the chaotic orbit is looked for.
     """
     held = sorted(code for code, (kept, _, _) in outcomes.items() if kept >= trial)
     low = [code for code, (kept, x1, _) in outcomes.items() if kept < trial and x1 < ESCAPE_LOW]
     high = [code for code, (kept, x1, _) in outcomes.items() if kept < trial and x1 >= ESCAPE_LOW]
     if held:
-        below = max([code for code in low if code < held[0]], default=held[0] - 16.0)
-        above = held[0]
+        below = max([code for code in low if code < held[0]], default=held[0] - 10.0)
+        above = min([code for code in high if code > held[-1]], default=held[-1] + 10.0)
     else:
         below = max(low, default=-FINE_MAX)
         above = min([code for code in high if code > below], default=FINE_MAX)
@@ -532,25 +543,23 @@ def next_codes(outcomes, trial):
     return [code for code in codes if code not in outcomes]
 
 
-def edge_found(outcomes, trial):
-    """True once a held code has a code within 4 LSB below it that escaped low."""
-    held = sorted(code for code, (kept, _, _) in outcomes.items() if kept >= trial)
-    low = [code for code, (kept, x1, _) in outcomes.items() if kept < trial and x1 < ESCAPE_LOW]
-    return bool(held) and any(held[0] - 4.0 <= code < held[0] for code in low)
-
-
 def best_code(outcomes, trial):
-    """The held code with the widest settled swing, else the code kept longest."""
+    """The held code whose settled x1 swing is nearest the chaotic orbit's, else the code kept longest.
+
+    Near the escape edge a trial can hold for its whole length while x1 already swings from rail to rail,
+    and above the window the periodic orbit swings less, so neither the widest nor the narrowest swing
+    marks the window.
+    """
     held = [code for code, (kept, _, _) in outcomes.items() if kept >= trial]
     if held:
-        code = max(sorted(held), key=lambda code: outcomes[code][2])
+        code = min(sorted(held), key=lambda code: abs(outcomes[code][2] - CHAOTIC_SWING))
     else:
         code = max(sorted(outcomes), key=lambda code: outcomes[code][0])
     return code, outcomes[code][0]
 
 
 def search(env, folder, k, b3, vcm, trim, predicted, release):
-    """Trials around the predicted fine code in parallel, then a round that closes in on the low edge."""
+    """Trials around the predicted fine code in parallel, then a round across the codes that held."""
     vdd = float(env["SIGNOFF_VDD"])
     trial = TRIAL_US * 1e-6
     codes = [round(predicted + offset, 2) for offset in SEARCH_OFFSETS]
@@ -567,8 +576,6 @@ def search(env, folder, k, b3, vcm, trim, predicted, release):
                 outcomes[code] = outcome
                 print(f"chaos: code {code:+.2f} kept {1e6 * outcome[0]:.2f} us, x1 at the end {outcome[1]:+.3f}, "
                       f"swing {outcome[2]:.3f}", file=sys.stderr, flush=True)
-        if edge_found(outcomes, trial):
-            break
         codes = next_codes(outcomes, trial)
         if not codes:
             break
@@ -597,7 +604,9 @@ def main():
         print(f"search_kept_us = {1e6 * kept:.5g}")
         decks = run_decks(env, k, b3, vcm, trim, code, release)
         with ThreadPoolExecutor(max_workers=3) as pool:
-            list(pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks))
+            logs = dict(zip(decks, pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks)))
+        print(f"run_a_seconds = {analysis_seconds(logs['a']):.4g}")
+        print(f"run_a_us = {release + RUN_AFTER_US:.4g}")
         runs = [chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "abc"]
         result = chaos.figures(runs, float(env["SIGNOFF_VDD"]), KICK_AFTER_US * 1e-6, 3e-6, 2e-6, 100, 50e-9)
     except (BenchError, chaos.MeasureError, multiplier_fit.FitError) as error:

@@ -18,38 +18,45 @@ def outcomes_for(held, codes):
     result = {}
     for code in codes:
         if held[0] <= code <= held[1]:
-            result[code] = (TRIAL, -0.25, 0.9 - 0.02 * (code - held[0]))
+            result[code] = (TRIAL, -0.25, 0.8 - 0.02 * (code - held[0]))
         elif code < held[0]:
             result[code] = (0.5e-6, -0.4, 2.0)
         else:
-            result[code] = (0.7e-6, 0.01, 2.0)
+            result[code] = (0.7e-6, 2.3, 2.0)
     return result
 
 
 @pytest.mark.parametrize("held", [(-25.0, -5.0), (3.0, 16.0), (150.0, 170.0)])
-def test_search_closes_in_on_the_low_edge(held):
+def test_search_finds_the_chaotic_swing_inside_the_held_band(held):
     print(f"held codes {held}")
-    outcomes = outcomes_for(held, [held[0] + 40.0 + offset for offset in bench.SEARCH_OFFSETS])
-    for _ in range(3):
+    def outcomes_in_band(codes):
+        result = outcomes_for(held, codes)
+        for code in codes:
+            if held[0] <= code <= held[1]:
+                result[code] = (TRIAL, -0.25, 0.8 - 0.03 * abs(code - (held[0] + 6.0)))
+        return result
+    outcomes = outcomes_in_band([held[0] + 40.0 + offset for offset in bench.SEARCH_OFFSETS])
+    for _ in range(bench.SEARCH_ROUNDS):
         codes = bench.next_codes(outcomes, TRIAL)
         assert codes, "the search stopped with codes left to try"
-        outcomes.update(outcomes_for(held, codes))
+        outcomes.update(outcomes_in_band(codes))
     code, kept = bench.best_code(outcomes, TRIAL)
     assert kept == TRIAL
-    assert held[0] <= code <= held[0] + 4.0
+    assert held[0] + 2.0 <= code <= held[0] + 10.0
 
 
-def test_edge_needs_a_low_escape_just_below_a_held_code():
-    print("edge of the held codes")
-    assert bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -3.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
-    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -5.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
-    assert not bench.edge_found({0.0: (TRIAL, -0.3, 0.5), -3.0: (0.5e-6, 0.9, 2.0)}, TRIAL)
-    assert not bench.edge_found({-3.0: (0.5e-6, -0.4, 2.0)}, TRIAL)
+def test_next_round_fills_the_held_band():
+    print("band between the escapes on either side of the held codes")
+    outcomes = {-30.0: (0.5e-6, 0.2, 2.0), -20.0: (TRIAL, -0.2, 0.8), -10.0: (TRIAL, -0.2, 0.5),
+                0.0: (0.4e-6, 2.3, 2.0)}
+    codes = bench.next_codes(outcomes, TRIAL)
+    assert len(codes) == bench.SEARCH_RUNS
+    assert min(codes) > -30.0 and max(codes) < 0.0
 
 
-def test_widest_swing_wins_in_both_orders():
-    print("held codes, widest swing")
-    first = {1.0: (TRIAL, -0.3, 0.8), 2.0: (TRIAL, -0.3, 0.6), 0.0: (1e-6, -0.5, 2.0)}
+def test_swing_nearest_the_chaotic_orbit_wins_in_both_orders():
+    print("held codes, swing nearest the chaotic orbit")
+    first = {1.0: (TRIAL, -0.3, 0.78), 2.0: (TRIAL, -0.3, 0.6), 3.0: (TRIAL, -0.3, 3.9), 0.0: (1e-6, -0.5, 2.0)}
     second = dict(reversed(list(first.items())))
     assert bench.best_code(first, TRIAL) == (1.0, TRIAL)
     assert bench.best_code(second, TRIAL) == (1.0, TRIAL)
@@ -65,7 +72,7 @@ def test_longest_survival_without_a_held_code():
 
 def test_next_round_lies_between_low_and_high_escapes():
     print("bracket from the escape types")
-    outcomes = {-40.0: (0.5e-6, -0.4, 2.0), 40.0: (0.6e-6, 0.0, 2.0)}
+    outcomes = {-40.0: (0.5e-6, 0.2, 2.0), 40.0: (0.6e-6, 2.3, 2.0)}
     codes = bench.next_codes(outcomes, TRIAL)
     assert len(codes) == bench.SEARCH_RUNS
     assert all(-40.0 < code < 40.0 for code in codes)
@@ -148,3 +155,10 @@ def test_reading_lines_are_parsed_and_garbled_ones_fail():
         bench.parse_readings("\n".join(lines[:-1] + ["reading x3 4 nan-ish"]))
     with pytest.raises(bench.BenchError):
         bench.parse_readings("\n".join(lines[:-1] + ["reading x3 4 nan"]))
+
+
+def test_analysis_time_is_read_and_a_missing_one_fails():
+    print("analysis time of a run log")
+    assert bench.analysis_seconds("noise\nTotal analysis time (seconds) = 182.5\n") == pytest.approx(182.5)
+    with pytest.raises(bench.BenchError):
+        bench.analysis_seconds("no time here\n")
