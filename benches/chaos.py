@@ -61,6 +61,12 @@ SETTLE_US = 0.8
 # x1 peak-to-peak of the chaotic orbit on the model at a leak of 0.012, in units
 CHAOTIC_SWING = 0.80
 
+DUT = """xdut vdd 0 clk rst rst4 prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
++ refp1 refn1 refp2 refn2 refp3 refn3 refp4 refn4 refp5 refn5
++ code0 code1 code2 code3 code4 code5 code6 code7 sign
++ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign
++ q1 q2 q3 q4 q5 torrix"""
+
 CALIBRATION = """Torrix chaos bench, tanh replica
 .include {header}
 .include {netlist}
@@ -119,11 +125,7 @@ Vrst4 rst4 0 {vdd}
 * hold DAC and trim codes
 {codes}
 
-xdut vdd 0 clk rst rst4 prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
-+ refp1 refn1 refp2 refn2 refp3 refn3 refp4 refn4 refp5 refn5
-+ code0 code1 code2 code3 code4 code5 code6 code7 sign
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign
-+ q1 q2 q3 q4 q5 torrix
+{dut}
 
 .control
 set num_threads=1
@@ -162,11 +164,7 @@ Aout [{dout_list}] [{volts_list}] to_volts
 * kick on x1, zero in runs A and B so that all three runs share their time steps
 Ikick xdut.x1n xdut.x1p pulse(0 {kick_amp} {kick_time}u 100p 100p {kick_width}n 1)
 
-xdut vdd 0 clk rst rst4 prp1 prn1 prp2 prn2 prp3 prn3 prp4 prn4
-+ refp1 refn1 refp2 refn2 refp3 refn3 refp4 refn4 refp5 refn5
-+ code0 code1 code2 code3 code4 code5 code6 code7 sign
-+ trim0 trim1 trim2 trim3 trim4 trim5 trim_sign
-+ q1 q2 q3 q4 q5 torrix
+{dut}
 
 .control
 set num_threads=1
@@ -174,7 +172,6 @@ save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(x
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(clk) v(rst) v(lvalid) i(Vdd) v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(lsign)
 + v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ltsign) v(ltphase)
 tran 0.5n {stop}u
-rusage totaltime
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
@@ -243,6 +240,10 @@ class BenchError(Exception):
     pass
 
 
+# processor time of each ngspice run, in seconds
+CPU_SECONDS = {}
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -262,9 +263,12 @@ def run_ngspice(deck, folder, name):
     print(f"chaos: running {name}", file=sys.stderr, flush=True)
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     text = open(log).read()
-    if result.returncode != 0:
+    if process.returncode != 0:
         raise BenchError(f"ngspice failed on {name}, see {log}")
     return text
 
@@ -422,7 +426,7 @@ def read_forcing(env, folder, k, b3, vcm):
     levels = [preset_levels(k, b3, (x1, 0.0, 0.0, 0.0)) for x1 in READ_X1]
     sources_text = "\n".join(held_sources(levels[0], vcm) + reference_lines(k, b3, vcm))
     deck = READING.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], parents=parents(),
-                          vdd=vdd, sources=sources_text, codes=code_sources(vdd),
+                          vdd=vdd, sources=sources_text, codes=code_sources(vdd), dut=DUT,
                           steps=reading_steps(levels, vcm, vdd, k))
     text = run_ngspice(deck, folder, "reading")
     return predict_codes(parse_readings(text), *READ_X1)
@@ -441,14 +445,6 @@ def bypass(trim, code, vdd, enable=True):
     trim_names = [f"bt{n}" for n in range(6)] + ["btsign"]
     lines = [f"V{name} {name} 0 {vdd if bit else 0}" for name, bit in zip(names + trim_names, bits + trim_bits)]
     return "\n".join(lines), names, trim_names
-
-
-def analysis_seconds(log):
-    """Analysis time that ngspice reports for one run, which the README records for the slow corner."""
-    found = [line.split("=")[1] for line in log.splitlines() if line.startswith("Total analysis time")]
-    if len(found) != 1:
-        raise BenchError("the run printed no analysis time")
-    return float(found[0])
 
 
 def release_time(folder, common):
@@ -479,7 +475,7 @@ def settings(env, trim, code, enable=True):
                 trim_nodes=" ".join(trim_names), trim_digital=" ".join(f"d_{n}" for n in trim_names),
                 din=" ".join(reversed(din)), dout=" ".join(reversed(dout)), logic=LOGIC,
                 dout_list=" ".join(dout), volts_list=" ".join(volts for _, volts, _ in LOGIC_OUTPUTS),
-                logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6)
+                logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6, dut=DUT)
 
 
 def run_decks(env, k, b3, vcm, trim, code, release, after=None, names="abc"):
@@ -543,6 +539,15 @@ def next_codes(outcomes, trial):
     return [code for code in codes if code not in outcomes]
 
 
+def code_has_no_effect(outcomes, trial):
+    """True when every trial escaped within a third of its length, over a spread of codes.
+
+    Such an escape comes within about 10 to 50 units, far sooner than any offset of K within the
+    fine span can move Q, so another round of codes cannot find one that holds.
+    """
+    return bool(outcomes) and all(kept < trial / 3 for kept, _, _ in outcomes.values())
+
+
 def best_code(outcomes, trial):
     """The held code whose settled x1 swing is nearest the chaotic orbit's, else the code kept longest.
 
@@ -576,6 +581,10 @@ def search(env, folder, k, b3, vcm, trim, predicted, release):
                 outcomes[code] = outcome
                 print(f"chaos: code {code:+.2f} kept {1e6 * outcome[0]:.2f} us, x1 at the end {outcome[1]:+.3f}, "
                       f"swing {outcome[2]:.3f}", file=sys.stderr, flush=True)
+        if code_has_no_effect(outcomes, trial):
+            print("chaos: every trial escaped early whatever its code, so no further round is run",
+                  file=sys.stderr, flush=True)
+            break
         codes = next_codes(outcomes, trial)
         if not codes:
             break
@@ -604,8 +613,8 @@ def main():
         print(f"search_kept_us = {1e6 * kept:.5g}")
         decks = run_decks(env, k, b3, vcm, trim, code, release)
         with ThreadPoolExecutor(max_workers=3) as pool:
-            logs = dict(zip(decks, pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks)))
-        print(f"run_a_seconds = {analysis_seconds(logs['a']):.4g}")
+            list(pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks))
+        print(f"run_a_seconds = {CPU_SECONDS['run_a']:.4g}")
         print(f"run_a_us = {release + RUN_AFTER_US:.4g}")
         runs = [chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "abc"]
         result = chaos.figures(runs, float(env["SIGNOFF_VDD"]), KICK_AFTER_US * 1e-6, 3e-6, 2e-6, 100, 50e-9)

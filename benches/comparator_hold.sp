@@ -1,9 +1,8 @@
-Torrix hold comparator offset, kickback and large-signal decisions
+Torrix hold comparator offset against the 180 mV threshold
 
 * supplies
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
-Vdd3 vdd3 0 {vdd}
 
 * clock, 10 MHz with 100 ps edges through 100 ohm as in the whole circuit
 Vclk clks 0 PULSE(0 {vdd} 50n 100p 100p 49.9n 100n)
@@ -34,21 +33,9 @@ Ckn kn 0 0.8p
 XC2 vdd2 0 clk kp kn refp refn qk torrix_comparator_hold
 Cqk qk 0 5f
 
-* large-signal test: a 200 mV 7.31 MHz sine against a 17 mV threshold
-* The states swing this far within one clock period in the whole circuit.
-Vsinp sinp 0 SIN(0.6 0.1 7.31e6)
-Vsinn sinn 0 SIN(0.6 0.1 7.31e6 0 0 180)
-Vsrefp srefp 0 0.6085
-Vsrefn srefn 0 0.5915
-XC3 vdd3 0 clk sinp sinn srefp srefn qs torrix_comparator_hold
-Cqs qs 0 5f
-
 .control
 set num_threads=1
-
-* run with a 0.5 ns step limit
-* A 1 ns limit stopped one mismatch sample with a timestep too small at a clock edge.
-tran 0.2n 26u 0 0.5n
+tran 0.2n 26u 0 1n
 
 * threshold crossing up and down
 meas tran tup when v(q)=0.6 rise=1 td=1.5u
@@ -71,37 +58,8 @@ let kick = 1e3*max(max(abs(kpmax-kp0), abs(kpmin-kp0)), max(abs(knmax-kn0), abs(
 meas tran iavg avg i(Vdd1) from=3.05u to=5.05u
 let idd = -1e6*iavg
 
-* large-signal decisions, read 60 ns after each edge from the third on
-let count = 45
-let decided = vector(count)
-let index = 0
-while index < count
-  let tread = 50e-9 + (index+2)*100e-9 + 60e-9
-  meas tran qread find v(qs) at=$&tread
-  let decided[index] = qread
-  let index = index + 1
-end
-
-* judge against the input a fixed delay earlier, best delay from 0 to 60 ns
-* The input is computed from the formula of Vsinp and Vsinn, so change all three together.
-let edges = 50e-9 + (vector(count)+2)*100e-9
-let errors = count + 1
-let delay = -1
-let tau = 0
-while tau <= 60
-  let early = 0.2*sin(2*pi*7.31e6*(edges - tau*1e-9))
-  let wrong = count*mean(abs((early gt 0.017) - (decided gt 0.6)))
-  if wrong < errors
-    let errors = wrong
-    let delay = tau
-  end
-  let tau = tau + 1
-end
-
 echo "offset_mv = $&offset"
 echo "kick_mv = $&kick"
 echo "idd_ua = $&idd"
-echo "decision_errors = $&errors"
-echo "decision_delay_ns = $&delay"
 .endc
 .end

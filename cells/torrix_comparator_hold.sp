@@ -7,51 +7,39 @@ XMPR nb vss vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u 
 * diode, long for tail matching
 XMNR nb nb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* first stage tails, 5x the reference each
-* 1.8 uA a tail gives a fixed 18 ns decision delay on 200 mV swings at 7.3 MHz
-XMTA sa nb vss vss sg13_lv_nmos w=5u l=4u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u
-XMTB sb nb vss vss sg13_lv_nmos w=5u l=4u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+* preamp tails, 16x the reference each
+* The x1 and x4 states swing by hundreds of millivolts within one clock period, and smaller tails
+* left the preamp slewing, so that decisions in a 7 MHz test ran half wrong.
+XMTA sa nb vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.06p ad=2.72p ps=23.8u pd=21.44u
+XMTB sb nb vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.06p ad=2.72p ps=23.8u pd=21.44u
 
 * differential difference input pairs
 * Pair A compares inp with refp and pair B refn with inn, so each pair sits near zero input at the
 * threshold and a gain mismatch between the pairs only scales the common-mode gap to the references.
-* 48 um2 each for 0.56 mV sigma a device, 1.1 mV for the four
-* wide and short to stay near weak inversion at 0.9 uA, where gm/I is highest
-XM1 dn inp sa vss sg13_lv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM2 dp refp sa vss sg13_lv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM3 dn refn sb vss sg13_lv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM4 dp inn sb vss sg13_lv_nmos w=12u l=4u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* 16 um2 each, four times the stream comparator's area for half its offset
+* 2 um wide to hold the gate-drain overlap that carries the kick back to the input
+XM1 dn inp sa vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2 dp refp sa vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3 dn refn sb vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 dp inn sb vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* first stage loads
-* Poly resistors clamp the swing to one tail current times 250 kohm and hold no state, so the stage
-* recovers from a full swing in a fixed time. Each carries both tails, which would halve the gain of
-* diode loads. The gain is about 4.3 and the resistors add almost no offset.
-XRL1 vdd dn vss rppd w=0.5u l=480u b=0
-XRL2 vdd dp vss rppd w=0.5u l=480u b=0
-
-* second stage tail, 3x the reference
-XMTC sc nb vss vss sg13_lv_nmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-
-* second stage pair
-* It keeps the latch off the first stage, whose 12 um wide inputs pass any swing on dn and dp back
-* to the input nodes. Driven straight from the latch, dn and dp moved by 150 mV at each clock edge,
-* which gave a 2.7 mV kick on 0.8 pF.
-* 4 um wide for a small gate-drain overlap, 4 um2 for about 0.6 mV sigma referred to the input
-XM5 ep dn sc vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM6 en dp sc vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* second stage loads
-* diodes in strong inversion set a gain near 2 with little gate capacitance on ep and en
-XML3 ep ep vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML4 en en vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* preamp loads
+* diodes in moderate inversion keep the output common mode near vdd-0.5 V
+* Their mismatch refers to the input almost one to one, because they carry the input current at a
+* similar gm/I, so they take the input devices' 16 um2.
+XML1 dn dn vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2 dp dp vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cross pair at 0.7 of the diodes raises the gain about threefold and cannot latch
+XMX1 dn dp vdd vdd sg13_lv_pmos w=1.4u l=8u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+XMX2 dp dn vdd vdd sg13_lv_pmos w=1.4u l=8u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * latch tail
 XMT p clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch inputs
-* 1 um2 is enough behind a preamp gain near 9 and keeps the kick on the second stage small
-XMI1 x ep p vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMI2 y en p vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 4 um2 brings their offset, divided by the preamp gain, near 0.6 mV
+XMI1 x dp p vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMI2 y dn p vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * regenerative pairs
 XMN1 la lb x vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -89,9 +77,6 @@ CWsa sa vss 2f
 CWsb sb vss 2f
 CWdn dn vss 3f
 CWdp dp vss 3f
-CWsc sc vss 1f
-CWep ep vss 2f
-CWen en vss 2f
 CWp p vss 2f
 CWx x vss 1f
 CWy y vss 1f

@@ -21,6 +21,24 @@ CMFB phase margin with the load-mirror pole
 Excess phase of INT1 broke the conservation
    The integrators met the 3 degree limit with 0.8 to 2.4 degrees at tt, yet a numerical integration of the equations with these lags found no hold code that keeps the ideal system in its chaotic band. Lag at INT1 is the worst, because x1 then trails the x2 that the multiplier sees, and half a degree there already narrows the band. A rppd of about 2 kOhm in series with each half of the floating capacitor places a zero near the non-dominant poles. The excess phase is now 0.07 to 0.40 degrees at tt, at most 1.98 degrees at the slow corner (a lead) and 0.91 degrees at the fast one, as magnitudes from the integrator bench.
 
+Self-cascode gain short of 50 dB
+   With equal W/L in both devices of the self-cascode, the bottom device sat deep in triode and the pair stopped at 38 dB. A narrow bottom device under a wide top one raised it to 46 dB. Reaching 50 dB needed a top twice as wide and as long, which put about 0.3 pF more on the previous integrator, more than INT3 can absorb while it drives two inputs. The pair's own output conductance therefore sets about 0.005 of the 0.012 leak, and the leak resistor the rest.
+
+CMFB margin with longer loads
+   Lengthening the PMOS loads to 1 um put their gate capacitance on the CMFB diode node, and the phase margin fell to 26 degrees. The loads went back to 0.5 um and the common-mode capacitors grew to 19 um, which gives at least 48 degrees at every corner and crossing.
+
+a2 off in the integrator bench
+   In the bench a2 ran from 0.445 to 0.593 over the corners, because the damping copy was fed from an ideal 10 uA source while the integrators were fed from torrix_bias. With copies that follow the bias it stays within 0.521 to 0.532.
+
+Damping cell counted twice
+   Splitting the damping cell into a reading half and a driving half in the bench counted its gate-drain capacitance twice, while in the core it sits on one x4 node. The bench now places the cell exactly as the core does and removes its transconductance from INT4's response with an identical copy.
+
+INT4 leak at the fast corner
+   The output conductance of the damping cell and the multiplier grows at fast and hot, and the multiplier's standing-current loop raised its share to about 0.4 uS. INT4's leak resistor is longer than the others' (1000 um segments against 400 um), which holds its leak at 0.0110 at tt and 0.0159 at fast.
+
+Operating point at ff with wcs passives
+   The integrator bench's operating point failed at one crossing, with the trouble in the bias loop. Running the open-output AC analysis first and a nodeset on the bias fixed it.
+
 Tanh cell and multiplier
 ------------------------
 
@@ -54,8 +72,38 @@ Pedestal mirror low at the slow corner
 Booster gain
    The NMOS output gain came out 10 instead of 7, because the booster load was mirrored from a reference diode of another length. The load now matches the diode's length and finger width.
 
+Trim search speed
+   Each operating point after a change of the trim code restarted with gmin stepping, so 127 codes took 50 s. The multiplier bench now counts through every code with pulse sources in one transient and reads each 100 ns slot at its end, with a settling check at 75 ns.
+
+wrdata after a transient
+   Scalars written with wrdata in a transient's plot were padded to the whole time scale. The bench runs setplot new before it writes the chosen code and the code sweep.
+
+Tanh tail at the slow corner
+   At ss, -20 C and 1.08 V the two weak-inversion stacks left the tail at 65 mV against a saturation voltage of 105 mV. The tail current fell 21 % and b1 fell to 1.69. Doubling the stack widths restores about 0.1 V.
+
+Gm reference for b1
+   The integrator's Gm stays within 76.5 to 78.2 uS over the corners while the mixer's degenerated Gm2 follows rppd by ±9 %. b1 and the zero-input output are therefore referred to an integrator's Gm measured in the same run, not to a fixed 80 uS.
+
+b1 drifted over the corners
+   The standing current of the sum nodes took up the shortfall of the input currents against the squarer pedestals, so it fell to 1.25 uA at the slow corner and compressed b1 (1.95 slow, 2.19 fast). A loop now compares half copies of the two sum-node diodes with a copy of the replica's input diode and sets the pedestals, which holds the mean standing current near 0.8 s(0). With the degeneration re-centred, b1 is 2.000, 2.034 and 2.039 at tt, slow and fast. The loop costs about 47 uA.
+
+Crossover under mismatch
+   The standing current was a small difference of large squarer and pedestal currents, so in some mismatch samples the output stage entered crossover, where b1 fell to 1.54 and the lag reached 21 degrees. The standing-current loop removed the crossover (the lag now stays within -7 to -1 degrees over 30 samples), but b1 still spreads from 1.64 to 2.26 from several mismatch terms of 3 to 4 % each.
+
+Trim span short of 4.5 sigma
+   At 0.0112 units a step, six bits reach ±0.70 units, while the untrimmed zero-input output spreads with a sigma of 0.24 units, so the span covers about ±2.9 sigma. The row on the trim range is met in 29 of 30 samples. Eight bits, or half the spread, would be needed for 4.5 sigma.
+
 Comparators and hold
 --------------------
+
+Hold comparators never decided in the whole circuit
+   In the whole circuit CMP4 and CMP5 held q low on every sample, while their own bench passed. Their preamps ran on 0.72 uA tails with 32 um2 inputs and 36 um2 diode loads and a cross pair, so with states that swing by hundreds of millivolts within a clock period the preamp saturated and recovered with a delay that depended on its history. A ±200 mV sine at 7.3 MHz was decided wrong half the time. Tails of 16 times the local reference with 16 um2 inputs and loads decide that sine without error against the input 19 ns earlier, like the stream comparator, and this cell is the one in use. It costs 11 uA a comparator, an offset sigma of 2.95 mV against 2 mV, and a kickback of 1.1 mV at tt.
+
+Two-stage hold comparator changed the orbit
+   A preamp with rppd loads, 48 um2 inputs on 1.8 uA tails and a small second stage reached 1.55 mV offset sigma and 0.17 to 0.19 mV kickback at tt, with correct decisions. With it in the whole circuit, however, no hold code at tt met function_typical and both diverge rows together (codes -31.78 to -66.0 tried in runs A to C), while the 16x-tail cell meets all of them at -51.78. The difference was not traced in the time available, so the 16x-tail cell was kept and the offset row is open.
+
+Preamp gain below one with diode loads
+   In the two-pair preamp each load carries both tails, so diode loads without the cross pair gave a gain of only 0.4 to 0.9. Resistor loads gave 4.3 in the two-stage version.
 
 Timestep too small in comparator mismatch samples
    In the comparator benches, 2 of 30 mismatch samples stopped with "timestep too small" at the clock node. The kickback comparator's inputs sat exactly on its threshold, so its latch was close to metastable at every decision, and in some samples it still hung at the next clock edge. Its inputs now sit 20 mV off the threshold. The clock is a pulse with 100 ps edges through 100 Ohm, as in the whole circuit, and the output latch carries its wire loads. Those two changes alone did not fix it.
@@ -87,6 +135,9 @@ Presets missed the attractor through the reset switches
 The states escape at every hold code
    At tt the whole circuit left the preset with a growing oscillation and ran to a rail within 0.7 to 2.1 us for every bypass code from -60 to +255 (runs of the chaos bench's run A with the hold tracking from the given code). Low codes end in a growing oscillation and high codes in a monotonic run of x1 to the positive rail, so no code lies between the two failures. An AC run of the tanh cell and the multiplier found the cause: the multiplier's output at 15.9 MHz had fallen to 7 % of its low-frequency value and lagged by 158 degrees, because of squarer devices of L = 4 um at 2.5 uA and a gain-40 output mirror on diodes carrying well under 2 uA. The nonlinear term that folds the trajectory therefore never acted at the oscillator's frequencies.
 
+Whole circuit escaped at every code with the standing-current loop
+   A standing-current loop in the mixer held b1 at 2.000, 2.034 and 2.039 over the corners in the multiplier bench. In the whole circuit at tt, however, every trial from code -92 to +8 escaped to the positive rail within 0.3 to 1.1 us, while the mixer without the loop had held codes from about -45 to -75. The cause was not found in the time available, and the loop was taken out again.
+
 Chaos bench
 -----------
 
@@ -96,5 +147,35 @@ Runs ended before the kick window
 Code search picked a periodic orbit
    The first search took the code that kept the states longest from the rails. Many codes hold for the whole trial, and with the integrators' leak the orbit is periodic above the lowest of them. With an ideal multiplier in the core, the chosen code (+7) held 10 us but the kicked twin separated by only 0.11 of the swing. The search now brackets the codes by escape type, closes in on the low edge of the held codes, and takes the held code with the widest x1 swing.
 
+Escape type read from the lowest x1
+   From the attractor preset the first swing of x1 reaches about -0.2 whatever the code, so the bench classed every escape as a low one and searched upwards, away from the band that held. A code too high lets x1 itself run to the positive rail, while a low escape ends with another state at a rail and x1 moderate, so the bench now reads x1 at the escape (above 1.0 unit is a high escape).
+
+Widest swing chose an orbit next to the escape edge
+   Near the escape edge some trials held for their whole length while x1 swung from rail to rail (3 to 4 units), and the widest-swing rule chose one of them (-78.96 at tt), which then escaped in runs A to C. The bench then took the held code whose settled swing was nearest the chaotic orbit's 0.8 units.
+
+Code at the edge of the held band
+   With the two-stage hold comparator, the swing rule took -31.78 at tt, 2.9 LSB from a code that escaped, and runs A to C escaped there. Taking the held code farthest from every escape (-51.78) gave a periodic orbit (kicked-twin separation 0.018). With the 16x-tail comparator the swing rule takes -51.78, where every row at tt is met.
+
+Mismatch samples escaped at every code
+   In all four mismatch samples every trial escaped within 0.09 to 0.31 us (9 to 31 units), from code -125 to +229 around the predicted trim, to the positive rail in two samples and the negative in two. An offset of K within the fine span needs hundreds of units to move Q that far, so these escapes are not set by the hold codes. A likely cause, not yet confirmed on the whole circuit, is the mismatch of the multiplier's V-I mirrors: they leak x2 into the sum-node difference with about 12 uS rms over 30 seeds (a side run of the multiplier alone), which adds a linear x4' term of about 0.15 x2 and moves the oscillator's eigenvalues. The bench now stops after the first round in that case.
+
 Stream 1 held 86 ones in 100 bits
    The stream references sat at zero for every state. The ideal chaotic orbit spends 63 % of its time at x1 > 0, and the circuit's orbit 86 % of the first 100 samples, so stream 1 missed the 20 to 80 window. The references now sit at the medians of the ideal orbit from the model (x1 = 0.07, x2 = -0.03, x3 = 0, x4 = 0.045), and stream 1 holds 58 ones.
+
+Layout
+------
+
+Implant spacing between PMOS units
+   Each PMOS unit drew its own pSD, 0.14 um from its neighbour's (pSD.b). One pSD band now covers all units between two taps.
+
+Metal area at the MIM plates
+   Single via stacks to the MIM plates left Metal2 to Metal4 pieces under their minimum area (M2.d to M4.d). The stacks are now 2 by 2.
+
+Latch-up spacing in long rows
+   Rows of 40 um or more had taps at their ends only (LU.a, LU.b). Taps are now mirrored at least every 15 um.
+
+Wire loads refused by LVS
+   The estimated wire-load capacitors of the schematics count as ideal elements in LVS. The layout script writes a copy of each cell without them, which LVS reads, while the whole-circuit benches keep simulating the schematics with their estimates.
+
+Extracted wiring far above the estimates
+   The extracted wiring on the key nodes is 5 to 18 times the schematics' estimates (tanh tail 72 fF against 3 fF, sum nodes 32 and 43 fF against 5 fF), and the multiplier's lag from x1 at 15.9 MHz grows from 7.4 to 23.7 degrees at tt with all three cells extracted. The lead networks are tuned for the estimates, so the whole-circuit benches stay on the schematics until they are retuned.

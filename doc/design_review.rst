@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Each finding is a case that fails in the plan as first written, with its fix and the test or run that covers it. Findings R1 to R8 came from the review of the architecture. Findings S1 to S6 came from a second review of the plan and the specification, made by reading and hand calculation, and were then checked against the blocks as far as they are built.
+The plan was reviewed twice before and during the first transistor cut, and once more after it. Each finding is a case that fails in the plan as first written, with its fix and the test or run that covers it. Findings R1 to R8 came from the review of the architecture. Findings S1 to S6 came from a second review of the plan and the specification, made by reading and hand calculation, and were then checked against the blocks as far as they are built.
 
 Status words: *fixed* (the design changed and a test or run shows it), *handled* (the design already dealt with it), *open* (listed in ``signoff/pending``), *not built* (the part does not exist yet, and the rule is written into its description).
 
@@ -100,3 +100,68 @@ Second review
      - serious
      - Fixed. Eight fractional code bits are applied by first-order sigma-delta at the comparator clock, on the tracking accumulator and on the bypass input. The chaos bench finds the code of each corner and sample by rounds of parallel bypass trials.
      - ``chaos`` bench at every corner and sample. Bench search tests (``tests/test_chaos_search.py``).
+
+Review after the first transistor cut
+-------------------------------------
+
+The first cut met chaos at typical only. Its figures, and fourth-order Runge-Kutta runs of the equations with leak, static forcing K and seeded noise, were read against the plan, and the plan was revised. A reviewer who had no part in the revision then read it. Findings R9 to R18 and their status follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - R9
+     - With integrators of 60 dB or more no fixed K keeps chaos. At a leak of 0.005 the chaotic window of K is 6 nA wide, at 0.0126 it is 12 nA, and at 0.025 there is none. Leak on INT1 alone leaves almost none.
+     - serious
+     - A designed equal leak of 0.012, set by a resistor across each integrator output as a ratio to its degeneration resistor, on a transconductor of at least 50 dB. Fixed in the circuit: eight rppd segments across each output give leaks of 0.0108 to 0.0125 at tt, 0.0081 to 0.0112 at slow and 0.0152 to 0.0159 at fast with the real loads. The transconductor reaches only 42 to 50 dB of its own gain, so about 0.005 of the leak is not a resistor ratio (open).
+     - ``integrator`` bench (project row ``integrator_leak`` at every corner). Model hold tests at leaks of 0.008, 0.012 and 0.016 and at unequal leaks (``tests/test_model.py``).
+   * - R10
+     - The multiplier's zero-input output spread over 0.036 to 0.65 units in 30 samples, against ±0.019 units of hold DAC span, and two of four mismatch samples escaped at every code.
+     - serious
+     - A coarse trim DAC (``torrix_trim_dac``) at the multiplier's sum nodes, ahead of its output gain. Partly fixed. The 6-bit trim (0.0112 units a step at tt) reaches every one of 30 samples, but spans only ±2.9 sigma of the untrimmed output, and after the trim the residual moves with x1, so ``multiplier_zero`` misses in 29 of 30 samples (open).
+     - ``multiplier`` bench with the rows ``multiplier_zero`` (after the trim) and ``multiplier_trim_range`` over 30 samples. ``function_mismatch``.
+   * - R11
+     - The integrators ran at 11.6 to 14.8 MHz with estimated loads, and the x1 spectrum peaked at 11.8 MHz against 15.6 MHz for the equations.
+     - serious
+     - Each integrator at 15.9 MHz within ±5 % at tt and ±20 % at the corners, loaded by its real following cells, the four matched within ±2 %. Fixed. With per-instance capacitors the unity-gain frequencies are 15.63 to 15.77 MHz at tt, 12.9 to 13.2 at slow and 18.5 to 18.9 at fast, matched within ±1.3 %.
+     - ``integrator`` bench with the rows ``integrator_rate_match`` and ``integrator_unity``.
+   * - R12
+     - The hold's set point was chosen on the ideal plant. With the circuit's leaks Q settled at -0.160 to -0.129, and with noise valid held for 8,878 of 20,000 samples.
+     - serious
+     - Search for any bounded code, then track into the window. The set point is now 1/25, which lies mid-window on the leaky model at leaks of 0.008 to 0.016 (exceedance fractions of 0.039 to 0.045 there). Fixed on the model.
+     - Model tests of 200,000 units from rst with the hold's own search. The transistor start-up run (``make hold-start``) is recorded in the README.
+   * - R13
+     - The sign-off took 100 minutes, because each chaos bench ran 18 search trials of 3 us.
+     - serious
+     - The chaos bench reads K from operating points with every state held, predicts the trim and fine codes, and runs one or two rounds of six 2 us trials around them. Fixed in the bench. The time of the whole ``.ci/run`` is in the README.
+     - The run time of ``.ci/run`` recorded in the README.
+   * - R14
+     - CMP5 reads 0 and then sticks at 1 for escapes of either kind, so a successive approximation on it steps the wrong way.
+     - serious
+     - The trim code comes from the INT4-alone reading on CMP4, and the fine search sweeps up from a certainly low code to the first bounded trial. Fixed in the controller and the model.
+     - Model tests at K of ±4.5 sigma and at the leak range. Controller bench (``tests/cases/hold_tb.sv``).
+   * - R15
+     - From the old preset (-0.006, 0.005, 0, 0) the orbit escapes within about 45 units, and with 0.32 mV of mixer offset, b1 at +4 % or one leak of 0.016 no code was chaotic from it.
+     - serious
+     - The preset is now (0.116, -0.038, -0.144, 0.011) on the attractor, with the twin 1 mV higher in x1. On the model the window stays 11 to 16 nA wide from both in the three cases. On transistors the presets must come through low impedance, because the reset switches carry each transconductor's current (see the design notes).
+     - Model test of the window from the preset and its twin. ``chaos`` bench at every corner and sample.
+   * - R16
+     - A one-point reading of K weights the mixer's x2 offset and INT1's offset by tanh at the preset instead of the orbit's mean tanh, about -0.27, so the code lands 30 to 40 nA high at 1 mV of mixer offset.
+     - serious
+     - The chaos bench reads at two x1 presets (tanh -0.80 and +0.30), separates INT1's own leak, and reweights the tanh-weighted part by the model's mean tanh (-0.277 at a leak of 0.012). Fixed in the bench. At tt the circuit's bounded band still sat 30 to 60 LSB below the prediction, so the first round of trials reaches 75 LSB below it.
+     - ``chaos`` bench, which prints the predicted and found codes side by side. ``tests/test_chaos_search.py`` checks the prediction on readings with a known answer.
+   * - R17
+     - CMP4's offset moves the trim target by 43 nA per mV, so a stream comparator of 8 mV sigma puts a die at 2 sigma outside the fine span.
+     - serious
+     - CMP4 is a ``torrix_comparator_hold`` like CMP5. Its 16x tails, needed to decide the fast states at all, leave 2.95 mV sigma against 2 mV, so this is open.
+     - ``comparator_hold`` bench with the row ``cmp5_offset``, which holds CMP4 and CMP5 alike. ``function_mismatch``.
+   * - R18
+     - The block budgets added up to 517 uA against a claimed 500 uA and 40 uA of margin.
+     - minor
+     - Integrators at 50 uA each, 497 uA in all. Integrators at 48.9 uA each. The tanh cell (41.9 uA) and the multiplier (212.9 uA) are over their budgets, so ``supply_current`` is open.
+     - ``supply_current`` and the README's table of currents by block.

@@ -157,8 +157,11 @@ def test_reading_lines_are_parsed_and_garbled_ones_fail():
         bench.parse_readings("\n".join(lines[:-1] + ["reading x3 4 nan"]))
 
 
-def test_analysis_time_is_read_and_a_missing_one_fails():
-    print("analysis time of a run log")
-    assert bench.analysis_seconds("noise\nTotal analysis time (seconds) = 182.5\n") == pytest.approx(182.5)
-    with pytest.raises(bench.BenchError):
-        bench.analysis_seconds("no time here\n")
+def test_search_stops_when_the_code_has_no_effect():
+    print("every trial escapes within a third of its length")
+    early = {code: (0.1e-6, 2.2, 0.0) for code in (-50.0, -30.0, -10.0)}
+    assert bench.code_has_no_effect(early, 1.5e-6)
+    mixed = dict(early)
+    mixed[10.0] = (0.9e-6, 2.2, 0.0)
+    assert not bench.code_has_no_effect(mixed, 1.5e-6)
+    assert not bench.code_has_no_effect({}, 1.5e-6)

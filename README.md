@@ -4,7 +4,7 @@ Torrix is a hyperchaotic true random number generator IP for an IHP SG13G2 image
 
     x1' = x2,  x2' = x3,  x3' = x4,  x4' = -a1·x3 - a2·x4 + b1·x2·tanh(b2·x1 - b3)
 
-with a1 = 1, a2 = 0.52, b1 = 2, b2 = 2.5 and b3 = 0.55 runs on sg13_lv devices from one 1.2 V supply. One time unit is 10 ns. Four StrongARM comparators clocked at 10 MS/s turn the four states into raw bit streams, and a fifth one (CMP5) watches the amplitude of x1 for the amplitude hold. The hold controller keeps the conserved quantity Q of the equations inside its chaotic band through a bipolar current DAC into the x4 node.
+with a1 = 1, a2 = 0.52, b1 = 2, b2 = 2.5 and b3 = 0.55 runs on sg13_lv devices from one 1.2 V supply. One time unit is 10 ns. Four StrongARM comparators clocked at 10 MS/s turn the four states into raw bit streams, and a fifth one (CMP5) watches the amplitude of x1 for the amplitude hold.
 
 ```
  preset, rst ───────────────┬──────────┬──────────┬──────────┐
@@ -16,81 +16,140 @@ with a1 = 1, a2 = 0.52, b1 = 2, b2 = 2.5 and b3 = 0.55 runs on sg13_lv devices f
    │  -a1·x3 -a2·x4  b1·x2·tanh(b2·x1-b3)│                   │
    │      │      │    ┌───────────┐ i1 ┌─┴────────┐          │
    │  INT4 Gm, a2 ├───┤multiplier │<───┤ tanh cell│<─────────┤
-   │   cell       │   │4 squarers │    └──────────┘          │
-   │              │   └───────────┘                          v
-   └── hold DAC <─┴──────── hold controller <──────── CMP5 (x1 > x_th)
+   │   cell       │   │+ trim DAC │    └──────────┘          │
+   │              │   └─────▲─────┘                          v
+   └── hold DAC <─┴─────────┴──── hold controller <──────── CMP5 (x1 > x_th)
 ```
+
+Each integrator carries a designed leak of 0.012 (a resistor across its output, in the same rppd as its degeneration). With that leak the conserved quantity Q of the ideal equations relaxes towards a level set by the static forcing K into the x4 rate, and the orbit is chaotic in a window of K a few nanoamps wide. Two DACs place K there: a 6-bit and sign coarse trim at the multiplier's sum nodes, ahead of its output gain, and an 8-bit and sign fine DAC into the x4 node with 8 more bits by sigma-delta. The hold controller reads the trim code from INT4 released alone (CMP4 reads the sign of K), sweeps the fine code up from a certainly low value to the first bounded trial, and then tracks a CMP5 exceedance rate of 1/25 with a proportional-integral law. After 16 consecutive exceedances it presets the states and searches again.
+
+## Pins and sequencing
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V analog supply (1.08 to 1.32 V) and ground |
+| clk | in | 10 MHz comparator clock |
+| rst | in | holds INT1 to INT3 at their presets while high |
+| rst4 | in | holds INT4 at its preset while high; low alone during the trim reading |
+| prp1..4, prn1..4 | in | preset voltages, from sources of at most 100 Ohm |
+| refp1..5, refn1..5 | in | comparator references; CMP5's is the hold threshold x_th = 0.45 |
+| code0..7, sign | in | fine hold DAC code |
+| trim0..5, trim_sign | in | coarse trim code |
+| q1..q5 | out | comparator decisions |
+
+The logic (rtl/torrix_logic.sv) drives rst, rst4, the two codes and a trim_phase output, during which the presets must be the trim preset (x2 = 0, x3 = -0.024). Hold the logic's rst_n low until the bias has settled (2 us after the supply is up), because the logic presets the states for only 8 clock periods. The preset is the point (0.116, -0.038, -0.144, 0.011) on the attractor. Every bench voltage is derived from the tanh cell's measured slope k and offset, because V_u = b2/k sets the scale of one state unit (about 0.38 V at 27 C).
+
+The reset switches carry each transconductor's output current while the states are held, up to 5 uA. The preset sources must therefore be stiff: through 1 kOhm the held state landed 0.02 units off in x2 and x4.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice 45 (no layout is drawn yet) or from the real-number model, as the table says. The run is the sign-off bench named in the first column, at the corner given.
+Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt come from `signoff sim signoff/torrix.toml chaos --corner tt --samples 0` on the committed circuit; the block figures come from the whole sign-off run of `.ci/run` in a fresh clone (`build/signoff/torrix/spec/table.md`), except where a line names another run. That sign-off run used a faster hold comparator, whose figures are given in the design notes, so the cmp5_offset line below comes from a separate 30-sample run of the committed cell.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Whole circuit works (function_typical) | 4 active streams (58, 65, 48 and 25 ones in 100 bits) | 4 | schematic, chaos bench, tt |
-| Kicked twin separation, 1 mV on x1 5 us after release | 0.50 of the x1 swing within 3 us | ≥ 0.3 | schematic, chaos bench, tt |
-| Divergence time of runs A and B (diverge_time) | 0.70 us | ≤ 3 us | schematic, chaos bench, tt |
-| Least distance of a state from a rail (diverge_bounded) | 486 mV | ≥ 100 mV | schematic, chaos bench, tt |
-| Late swing ratio (diverge_oscillating) | 0.89 | ≥ 0.5 | schematic, chaos bench, tt |
-| Hold code found by the bench, loaded through the bypass | +0.87 LSB (about +2 nA into x4) | | schematic, chaos bench, tt |
-| Analog supply current (supply_current) | 675 uA, not met | ≤ 540 uA | schematic, chaos bench, tt |
-| Integrator excess phase (integrator_phase), INT1 to INT4 | 0.35, 0.07, 0.40, 0.36 deg (magnitudes) | ≤ 3 deg | schematic, integrator bench, tt |
-| Integrator DC gain, INT1 to INT4 | 38.2, 38.2, 38.2, 34.5 dB | 60 dB in the architecture, not met | schematic, integrator bench, tt |
-| Integrator Gm | 80.0 uS | 80 uS | schematic, integrator bench, tt |
-| CMFB phase margin (cmfb_stability) | 51.5 to 60.6 deg | ≥ 45 deg | schematic, cmfb bench, tt |
-| Bias settling after the supply ramp (bias_startup) | 0 us (settled before the supply reaches 90 %) | ≤ 2 us | schematic, startup bench, tt |
-| Tanh slope and offset | 6.15 /V (V_u = 406 mV), b3 = 0.553 | b3 0.55 ± 0.02 | schematic, tanh bench, tt |
-| Squarer error (squarer_error) | 1.96 % of 4I0 | ≤ 5 % | schematic, squarer bench, tt |
-| Multiplier gain b1 (multiplier_gain) | 1.992 | 1.92 to 2.08 | schematic, multiplier bench, tt |
-| Multiplier lag at 15.9 MHz from x1 and x2 | 5.0 and 1.8 deg | | schematic, multiplier bench, tt |
-| Multiplier zero-input output (multiplier_zero) | 1.3e-10 units nominal; 0.036 to 0.65 units over 30 mismatch samples, not met | ±0.01875 units | schematic, multiplier bench, tt |
-| Stream comparator offset sigma (comparator_offset) | 3.97 mV over 30 samples | ≤ 8 mV | schematic, comparator bench, tt |
-| CMP5 offset sigma (cmp5_offset) | 1.68 mV over 30 samples | ≤ 2 mV | schematic, comparator_hold bench, tt |
-| Comparator kickback per decision | 0.139 mV (stream), 0.149 mV (CMP5) | < 0.2 mV | schematic, comparator benches, tt |
-| Hold DAC full scale and step | 0.602 uA, 2.36 nA | ±0.6 uA | schematic, dac bench, tt |
-| Eigenvalues at x1 = 0 | -0.8104 and 0.1452 ± 1.1019i within 1 % | 1 % | model, tests/test_model.py |
+| Active streams, tt (function_typical) | 4 | 4 | schematic, chaos bench, tt |
+| Divergence time, tt (diverge_time) | 0.66 us | at most 3 us | schematic, chaos bench, tt |
+| Rail margin, tt (diverge_bounded) | 479 mV | at least 100 mV | schematic, chaos bench, tt |
+| Late swing ratio, tt (diverge_oscillating) | 0.508 | at least 0.5 | schematic, chaos bench, tt |
+| Found codes, tt | trim 0, fine -51.78 LSB (predicted -16.78) | | schematic, chaos bench, tt |
+| Supply current, tt (supply_current) | 605.8 uA, not met | at most 540 uA | schematic, chaos bench, tt |
+| Active streams at slow and fast, and in the four mismatch samples | 0, not met | 4 | schematic, sign-off run |
+| Integrator excess phase (integrator_phase) | 0.03 to 0.77 deg | at most 3 deg | schematic, sign-off run, every corner |
+| Integrator unity-gain frequency | 15.63 to 15.70 MHz at tt, 12.86 to 18.84 MHz over corners | 15.1 to 16.7, 12.7 to 19.1 | schematic, sign-off run |
+| Integrator rate match | within ±1.97 % | ±2 % | schematic, sign-off run |
+| Integrator leak | 0.0081 to 0.0159 | 0.008 to 0.016 | schematic, sign-off run |
+| a1, a2 | 0.976 to 1.026, 0.521 to 0.532 | ±3 % | schematic, sign-off run |
+| CMFB phase margin (cmfb_stability) | 48.1 to 57.8 deg | at least 45 deg | schematic, sign-off run |
+| Bias settling (bias_startup) | 0 us | at most 2 us | schematic, sign-off run |
+| Squarer error (squarer_error) | 0.80 to 3.02 % | at most 5 % | schematic, sign-off run; 3.02 % on the extracted squarer |
+| Multiplier gain b1 (multiplier_gain) | 1.95 to 2.19, not met at fast | 1.92 to 2.08 | schematic, sign-off run |
+| Multiplier zero-input output after trim (multiplier_zero) | 0.005 to 0.233 units, not met | ±0.01875 | schematic, sign-off run, 30 samples |
+| Untrimmed output over trim reach (multiplier_trim_range) | 0.16 to 0.90 | at most 1 | schematic, sign-off run, 30 samples |
+| Stream comparator offset sigma (comparator_offset) | 3.97 mV | at most 8 mV | schematic, sign-off run, 30 samples |
+| Hold comparator offset sigma (cmp5_offset) | 2.95 mV, not met | at most 2 mV | schematic, comparator_hold bench, 30 samples at tt |
+| Model eigenvalues and hold tests | met, 2 listed misses | | model, tests/test_model.py |
 
-![x1 after release, run A of the chaos bench at tt](doc/x1_tt.png)
+Rows that are not met, and parts of the specification that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
-The plot shows x1 of run A of the chaos bench at tt on the schematic, from the release of the preset. It is generated by `measure/plot_run.py` from that run's data (`make` writes the same plot to `build/torrix_tt_x1.png`).
+### Supply current by block at tt
 
-Rows that are not met, and parts that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
+| Block | Current at tt | Budget | Source |
+|---|---|---|---|
+| Integrators | 4 x 48.9 uA | 4 x 50 | operating point of the cell with its reference, schematic |
+| Damping cell | 24.7 uA | 25 | same |
+| Tanh cell | 41.9 uA | 25 | multiplier bench, tt |
+| Squarers, mixer and trim DAC | 212.9 uA | 175 | multiplier bench, tt |
+| Hold comparators | 2 x 11 uA | 30 for five | comparator_hold bench, tt |
+| Stream comparators | 3 x 2.2 uA | | comparator bench, tt |
+| Bias and hold DAC | about 102 uA by difference | 42 | whole circuit less the blocks |
+| Whole circuit, clocked | 605.8 uA | 540 | chaos bench, tt |
+
+### Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: slow devices and cold at 1.08 V (the slow corner), fast devices and hot at 1.08 V, and passives against transistors (ss devices with bcs resistors and capacitors, ff devices with wcs).
+
+| Block and bench | ff devices, 85 C, 1.08 V | ss devices, -20 C, 1.08 V, bcs passives | ff devices, 85 C, 1.32 V, wcs passives |
+|---|---|---|---|
+| Integrators (integrator) | misses: INT4 leak 0.0252 and INT1 to INT3 0.0162 against 0.016, INT4 rate -2.6 %, a1 0.965 (listed) | unity 17.9 to 18.2 MHz, rates within ±0.8 %, leak 0.0089 to 0.0116 | unity 13.5 to 13.7 MHz, rates within ±0.8 %, leak 0.0147 to 0.0150 |
+| CMFB (cmfb) | 49.4 deg | 48.7 deg | 51.0 deg |
+| Tanh cell and multiplier (tanh, multiplier) | b1 2.155 (misses 2.08), b3 0.568, lag 11.9 and 6.2 deg | b1 2.022, lag 19.2 and 8.2 deg | b1 2.118 (misses), lag 1.1 and 0.5 deg |
+| Squarer (squarer) | 2.56 % | 0.80 % | 3.02 % |
+| Trim DAC (multiplier) | 0.0104 units a step, monotonic | 0.0093, monotonic | 0.0124, monotonic |
+| Stream comparator (comparator) | kickback 0.158 mV | 0.079 mV | 0.209 mV (misses 0.2) |
+| Hold DAC (dac) | full scale 0.703 uA, DNL 0.24 LSB | 0.598 uA, DNL 0.10 LSB | 0.705 uA, DNL 0.05 LSB |
+| Bias (startup) | settled before the supply reaches 90 % | same | same |
+
+The slow corner itself is the slow and cold crossing. The passive crossings give the tanh cell and squarer exactly their slow and fast figures, because neither has a resistor or capacitor in its DC path. All of these are schematic runs of `signoff sim` on scratch configurations with the extra corners, made while the blocks were designed; the integrator and multiplier figures come from the versions just before the last sizing of INT4's leak resistor.
 
 ## Using the repository
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list, and `SIGNOFF FAIL` that something else failed.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command. `make` and `make check` install the Python packages they import when they are missing, and stop at once with a message that names any missing tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and `SIGNOFF FAIL` that something else failed.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the hold logic for d_cosim, runs the chaos bench of the whole circuit at typical, and writes its bits and a plot of x1 to `build/torrix_tt/` |
-| `make check` | Builds the logic and the model from source, runs `signoff run signoff/torrix.toml` whole, and then the project's own tests |
+| `make` | Builds the hold logic for d_cosim and the core layout, runs the chaos bench of the whole circuit at typical, and writes its bits and a plot of x1 to `build/torrix_tt/` |
+| `make check` | Builds the logic, the model and the layout from source, runs `signoff run` on `signoff/nonlinear_core.toml` and `signoff/torrix.toml`, and then the project's own tests |
+| `make hold-start` | Runs the hold's own search from rst on transistors at tt, then 8 us of tracking with a kicked twin (outside CI) |
+| `make layout`, `make pictures` | Draws the nonlinear core into `build/layout/`, and redraws the layout pictures in `doc/` |
 
 While you work on one block, run its bench alone, for example `signoff sim signoff/torrix.toml integrator --corner slow --samples 0`.
 
 ## Run times
 
-| Run | Wall time | Conditions |
+| Run | Time | Conditions |
 |---|---|---|
-| One 10 us whole-circuit transient at the slow corner (`signoff sim signoff/torrix.toml transient --corner slow --samples 0`) | 3 min 42 s | schematic, one ngspice thread, nothing else running |
-| Chaos bench at tt (`make`), 18 search trials and runs A to C | 15 min 45 s | six ngspice threads |
-| Chaos bench at slow and at fast, run side by side | 23 min 12 s and 21 min 42 s | twelve ngspice threads on eight cores |
-| Whole sign-off, `signoff run signoff/torrix.toml` | 99 min 55 s for the whole `.ci/run` in a fresh clone, of which 5,947 s for the spec check; verdict SIGNOFF OPEN | eight cores, seven chaos benches side by side |
+| Whole `.ci/run` in a fresh clone | 65 min (make check 3,895 s), not within 40 min | 8 cores; an earlier commit with the faster hold comparator |
+| Chaos bench at tt | about 14 min | alone on 8 cores |
+| One 10 us whole-circuit transient at the slow corner with the extracted core | not run: the chaos bench still simulates the schematics; run A prints its processor time as run_a_seconds | |
 
-The whole sign-off runs the chaos bench seven times (three corners and four mismatch samples), so it takes well over the 30 minutes that CI aims at.
+## Layout
+
+The nonlinear core (torrix_tanh, torrix_squarer and torrix_mixer) is drawn by `layout/nonlinear_core.py` with klayout.db and the kit's PCells, which reads every device size from the cell's SPICE file when it runs. `signoff/nonlinear_core.toml` judges the three cells alone: DRC, LVS, extraction and one row on each. The table comes from `signoff run signoff/nonlinear_core.toml` on the drawn cells (extracted, capacitance only), and the pictures are generated by the layout script (`make pictures`).
+
+| Cell | Size | Extracted wiring | Row on the cell alone |
+|---|---|---|---|
+| torrix_squarer | 40.9 x 20.6 um | 52.6 fF | squarer_error on the extracted squarer, 3.02 % at fast |
+| torrix_tanh | 155.6 x 66.3 um | 471.1 fF | tanh_area, 10,317 um2 (at most 13,000) |
+| torrix_mixer | 126.3 x 137.9 um | 642.8 fF | mixer_area, 17,422 um2 (at most 21,000) |
+
+Input pairs are common-centroid, mirrors are interdigitated with dummies at both ends, and the squarer's loop devices are neighbours in one row, all the same way round. The planted fault `layout_open_finger` leaves one finger's drain open and is caught by LVS. The whole-circuit benches still simulate the schematics with estimated wire loads: the extracted wiring is 5 to 18 times those estimates on the key nodes, and it triples the multiplier's lag at 15.9 MHz (7.4 to 23.7 degrees from x1 at tt), so the lead networks must be retuned before the chaos bench runs on the extracted core. This is listed in `signoff/pending`.
+
+![squarer](doc/layout_squarer.png) ![tanh cell](doc/layout_tanh.png) ![mixer](doc/layout_mixer.png)
+
+## The chaos bench
+
+The bench fits a replica tanh cell at the corner and derives every preset and comparator reference from its slope and offset. It then reads K with every state held: probe sources on the four state nodes take the currents of the cells, at two x1 presets (tanh -0.80 and +0.30), with a fine DAC code, a trim code and an x3 step. The x3 step gives the current of one unit of rate, and the two presets separate INT1's own leak and the tanh-weighted offsets of the mixer and of INT1, which are reweighted by the orbit's mean tanh (-0.277 on the model). The predicted codes put K at the window centre of the model (-0.117 times the leak). The circuit's bounded band sat 30 to 60 LSB below that prediction at tt, so six parallel trials of 1.5 us reach from 75 LSB below it to 25 above, a second round fills the band of codes that held, and the held code whose settled x1 swing is nearest the chaotic orbit's (0.8 units) is taken. When every trial of the first round escapes within 0.5 us whatever its code, as in the mismatch samples, the escape is not set by K and no second round is run. Runs A (preset), B (x1 preset 1 mV higher) and C (A kicked by 1 mV on x1 5 us after release) then share that code, with the hold tracking from it. The bench prints the predicted and the found codes side by side. The stream references sit at the medians of the model's orbit at the window centre (x = 0.07, -0.03, 0, 0.045), which a test checks.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One SPICE subcircuit a block. Leaves: torrix_bias, torrix_integrator, torrix_gm, torrix_tanh, torrix_squarer, torrix_mixer, torrix_comparator, torrix_comparator_hold, torrix_hold_dac. Parents with instances only: torrix_multiplier, torrix_core, torrix |
-| `benches/` | ngspice decks of the sign-off benches, and the chaos bench script, which runs the whole circuit with the hold logic through d_cosim |
+| `cells/` | One SPICE subcircuit a block. Leaves: torrix_bias, torrix_integrator, torrix_gm, torrix_tanh, torrix_squarer, torrix_mixer, torrix_trim_dac, torrix_comparator, torrix_comparator_hold, torrix_hold_dac. Parents with instances only: torrix_multiplier, torrix_core, torrix |
+| `benches/` | ngspice decks of the sign-off benches, the chaos bench script and the start-up run |
+| `layout/` | The layout script of the nonlinear core |
 | `rtl/` | torrix_hold (amplitude-hold controller) and torrix_logic (the logic behind one input and one output vector for d_cosim) |
-| `model/` | Real-number model of the oscillator, running the same torrix_hold RTL under Verilator |
+| `model/` | Real-number model of the oscillator, running the same logic under Verilator |
 | `measure/` | Measurement scripts of the benches (chaos figures, tanh and multiplier fits, FIPS 140-1 tests) |
-| `signoff/` | Sign-off configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | Sign-off configurations, the copy of the locked limits, and the pending list |
 | `tests/` | The project's own tests, their cases and the planted faults |
-| `doc/` | Design review and design notes |
-
-## The chaos bench
-
-The bench fits a replica tanh cell at the corner and derives every preset and comparator reference from its slope and offset, because the tanh slope sets the voltage of one state unit (V_u = b2/k). It then finds the hold code of the corner or mismatch sample: rounds of six parallel trials from the preset, each 3 us long with the given code loaded through the bypass input, bracket the codes that keep the states from the rails between those that escape low (a growing oscillation with a deep negative swing of x1) and those that escape high (x1 running to the positive rail). Of the codes that hold, the one with the widest x1 swing is taken, because with the integrators' leak the chaotic codes are the lowest that hold and the orbit above them is periodic. Runs A (preset), B (partner, x1 1 mV away) and C (A with a 1 mV kick on x1 5 us after release) then share that code, with the hold tracking from it. The stream references sit at the medians of the ideal chaotic orbit of the model (x = 0.07, -0.03, 0, 0.045), which a test checks.
+| `doc/` | Design review, design notes and pictures |
