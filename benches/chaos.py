@@ -22,8 +22,6 @@ PARTNER_MV = 1.0
 X_TH = 0.45
 # stream references at the medians of the ideal chaotic orbit, so each stream is near half ones
 STREAM_THRESHOLD = (0.07, -0.03, 0.0, 0.045)
-# trim preset: x2 = 0, and x3 puts the settled x4 on CMP4's reference when K = 0
-TRIM_X3 = -STREAM_THRESHOLD[3] * (A2 + 0.012) / A1
 KICK_MV = 1.0
 KICK_NS = 1.0
 KICK_AFTER_US = 5.0
@@ -46,6 +44,8 @@ READ_TRIM = 16
 MEAN_TANH = -0.277
 DESIGN_LEAK = 0.012
 WINDOW_CENTRE = -0.117 * DESIGN_LEAK
+# trim preset: x2 = 0, and x3 puts the settled x4 on CMP4's reference when K = 0
+TRIM_X3 = -STREAM_THRESHOLD[3] * (A2 + DESIGN_LEAK) / A1
 TRIM_MAX = 63
 FINE_MAX = 255.0
 
