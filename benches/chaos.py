@@ -58,6 +58,8 @@ TRIAL_US = 1.5
 # an escape that ends with x1 below this, in units, came from a code that was too low
 ESCAPE_LOW = 1.0
 SETTLE_US = 0.8
+# the escape flag waits this long after the release edge, while rst is still falling
+ESCAPE_GUARD_US = 0.005
 # x1 peak-to-peak of the chaotic orbit on the model at a leak of 0.012, in units
 CHAOTIC_SWING = 0.80
 
@@ -163,11 +165,12 @@ Aout [{dout_list}] [{volts_list}] to_volts
 
 * kick on x1, zero in runs A and B so that all three runs share their time steps
 Ikick xdut.x1n xdut.x1p pulse(0 {kick_amp} {kick_time}u 100p 100p {kick_width}n 1)
-
+{escape_source}
 {dut}
 
 .control
 set num_threads=1
+{escape_stop}
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n) v(xdut.x4p) v(xdut.x4n)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(clk) v(rst) v(lvalid) i(Vdd) v(l0) v(l1) v(l2) v(l3) v(l4) v(l5) v(l6) v(l7) v(lsign)
 + v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ltsign) v(ltphase)
@@ -478,9 +481,26 @@ def settings(env, trim, code, enable=True):
                 logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6, dut=DUT)
 
 
-def run_decks(env, k, b3, vcm, trim, code, release, after=None, names="abc"):
+def escape_lines(release, vdd, stop):
+    """An escape flag and the stop that ends the run on it.
+
+    The flag rises once any state node comes within the rail margin of a supply or the logic presets
+    again after the release, the same two ends that trial_outcome and the figures look for. The flag
+    must be saved, because ngspice evaluates a stop condition only on saved vectors.
+    """
+    if not stop:
+        return "", ""
+    margin = chaos.RAIL_MARGIN
+    terms = [f"u({margin}-v(xdut.{node}))+u(v(xdut.{node})-{vdd - margin:.4f})" for node in chaos.STATE_NODES]
+    terms.append(f"u(v(rst)-{vdd / 2})")
+    source = f"Bescape escape 0 v=u(time-{(release + ESCAPE_GUARD_US) * 1e-6:.6g})*({'+'.join(terms)})"
+    return source, "save v(escape)\nstop when v(escape) > 0.5"
+
+
+def run_decks(env, k, b3, vcm, trim, code, release, after=None, names="abc", stop_on_escape=False):
     common = settings(env, trim, code)
     common["kick_time"] = release + KICK_AFTER_US
+    common["escape_source"], common["escape_stop"] = escape_lines(release, common["vdd"], stop_on_escape)
     decks = {}
     for name, offset, kick, length in (("a", 0.0, 0.0, RUN_AFTER_US), ("b", PARTNER_MV, 0.0, PARTNER_AFTER_US),
                                        ("c", 0.0, KICK_MV, KICKED_AFTER_US)):
@@ -573,7 +593,8 @@ def search(env, folder, k, b3, vcm, trim, predicted, release):
     for round_index in range(SEARCH_ROUNDS):
         def one(code):
             name = f"search_{round_index}_{code:+.2f}".replace(".", "p")
-            deck = run_decks(env, k, b3, vcm, trim, code, release, after=TRIAL_US, names="a")["a"]
+            deck = run_decks(env, k, b3, vcm, trim, code, release, after=TRIAL_US, names="a",
+                             stop_on_escape=True)["a"]
             run_ngspice(deck.replace("run_a.dat", f"{name}.dat"), folder, name)
             return code, trial_outcome(os.path.join(folder, f"{name}.dat"), vdd, trial, k, b3)
         with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as pool:
@@ -611,13 +632,23 @@ def main():
         print(f"found_trim = {trim}")
         print(f"found_fine = {code:.5g}")
         print(f"search_kept_us = {1e6 * kept:.5g}")
-        decks = run_decks(env, k, b3, vcm, trim, code, release)
+        # without a code that held, the runs end at their escape, because the rest of such a run
+        # swings between the rails and the presets and takes most of the bench's time
+        held = kept >= TRIAL_US * 1e-6
+        decks = run_decks(env, k, b3, vcm, trim, code, release, stop_on_escape=not held)
         with ThreadPoolExecutor(max_workers=3) as pool:
             list(pool.map(lambda name: run_ngspice(decks[name], folder, f"run_{name}"), decks))
-        print(f"run_a_seconds = {CPU_SECONDS['run_a']:.4g}")
-        print(f"run_a_us = {release + RUN_AFTER_US:.4g}")
         runs = [chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "abc"]
-        result = chaos.figures(runs, float(env["SIGNOFF_VDD"]), KICK_AFTER_US * 1e-6, 3e-6, 2e-6, 100, 50e-9)
+        lengths = {"a": RUN_AFTER_US, "b": PARTNER_AFTER_US, "c": KICKED_AFTER_US}
+        stopped = [name for name, run in zip("abc", runs) if run["time"][-1] < (release + lengths[name] - 0.01) * 1e-6]
+        vdd = float(env["SIGNOFF_VDD"])
+        if stopped:
+            print(f"chaos: runs {', '.join(stopped)} stopped at their escape", file=sys.stderr)
+            result = chaos.escape_figures(runs, vdd)
+        else:
+            print(f"run_a_seconds = {CPU_SECONDS['run_a']:.4g}")
+            print(f"run_a_us = {release + RUN_AFTER_US:.4g}")
+            result = chaos.figures(runs, vdd, KICK_AFTER_US * 1e-6, 3e-6, 2e-6, 100, 50e-9)
     except (BenchError, chaos.MeasureError, multiplier_fit.FitError) as error:
         print(f"chaos: {error}", file=sys.stderr)
         return 1

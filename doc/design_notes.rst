@@ -159,6 +159,9 @@ Code at the edge of the held band
 Mismatch samples escaped at every code
    In all four mismatch samples every trial escaped within 0.09 to 0.31 us (9 to 31 units), from code -125 to +229 around the predicted trim, to the positive rail in two samples and the negative in two. An offset of K within the fine span needs hundreds of units to move Q that far, so these escapes are not set by the hold codes. A likely cause, not yet confirmed on the whole circuit, is the mismatch of the multiplier's V-I mirrors: they leak x2 into the sum-node difference with about 12 uS rms over 30 seeds (a side run of the multiplier alone), which adds a linear x4' term of about 0.15 x2 and moves the oscillator's eigenvalues. The bench now stops after the first round in that case.
 
+Sign-off over its time limit
+   The whole sign-off took 2868 s, against 40 minutes for all of CI. Seven chaos benches ran at once, and in the four mismatch samples every trial and all three runs went on for their whole length after the states had reached a rail, swinging between the rails and the presets. Each run now carries an escape flag on every state node and on the preset, and ngspice stops the run when it rises. The flag must be saved, because ngspice tests a stop condition only on saved vectors; without the save line no run stopped. A mismatch sample's bench fell from about 25 to 6 processor-minutes, and the tt figures did not move.
+
 Stream 1 held 86 ones in 100 bits
    The stream references sat at zero for every state. The ideal chaotic orbit spends 63 % of its time at x1 > 0, and the circuit's orbit 86 % of the first 100 samples, so stream 1 missed the 20 to 80 window. The references now sit at the medians of the ideal orbit from the model (x1 = 0.07, x2 = -0.03, x3 = 0, x4 = 0.045), and stream 1 holds 58 ones.
 

@@ -170,6 +170,35 @@ def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
     return result
 
 
+def escape_time(run, vdd, start):
+    """Time from the release to the first approach to a rail or the next preset, or None."""
+    after = run["time"] > start
+    low = np.min([run[name] for name in STATE_NODES], axis=0)
+    high = np.max([run[name] for name in STATE_NODES], axis=0)
+    ends = list(run["time"][after & ((low < RAIL_MARGIN) | (high > vdd - RAIL_MARGIN))][:1])
+    presets = rising_edges(run["time"], run["rst"], vdd / 2)
+    ends += list(presets[presets > start][:1])
+    return min(ends) - start if ends else None
+
+
+def escape_figures(runs, vdd):
+    """Figures of runs that were stopped at their escape.
+
+    A run that escapes before the kick window closes leaves no stream active, as in figures(), and the
+    divergence, late swing and supply figures need the whole run, so they are not given.
+    """
+    starts = [release_time(run, vdd) for run in runs]
+    times = [escape_time(run, vdd, start) for run, start in zip(runs, starts)]
+    if any(time is None for time in times):
+        raise MeasureError("a run ended early without reaching a rail or being preset again")
+    return {
+        "active_streams": 0,
+        "escape_us": 1e6 * min(times),
+        "rail_margin_mv": 1e3 * min(rail_margin(run, vdd, s) for run, s in zip(runs, starts)),
+        "restarts": sum(restarts(run, vdd, s) for run, s in zip(runs, starts)),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_a")

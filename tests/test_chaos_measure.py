@@ -229,3 +229,36 @@ def test_preset_inside_or_after_the_kick_window():
         result = measure(runs)
         assert result["restarts"] == 1
         assert result["active_streams"] == expected
+
+
+def cut(run, end):
+    keep = run["time"] <= end
+    return {name: values[keep] for name, values in run.items()}
+
+
+def test_runs_stopped_at_their_escape():
+    print("three runs cut where one state node reaches the lower rail")
+    railed = {"x3n": (0.05, 0.6)}
+    runs = [make_run(base, levels=railed) for _ in range(3)]
+    ends = [chaos.escape_time(run, VDD, RELEASE) for run in runs]
+    assert ends[0] is not None and 0 < ends[0] < 1e-6
+    runs = [cut(run, RELEASE + end) for run, end in zip(runs, ends)]
+    result = chaos.escape_figures(runs, VDD)
+    assert result["active_streams"] == 0
+    assert result["escape_us"] == pytest.approx(1e6 * ends[0])
+    assert result["rail_margin_mv"] < 1e3 * chaos.RAIL_MARGIN
+    assert "t_div_us" not in result and "idd_ua" not in result
+
+
+def test_preset_again_is_an_escape():
+    print("a run preset again 0.3 us after its release")
+    run = make_run(base)
+    run["rst"] = np.where((run["time"] < RELEASE) | (run["time"] > RELEASE + 0.3e-6), VDD, 0.0)
+    assert chaos.escape_time(run, VDD, RELEASE) == pytest.approx(0.3e-6, abs=1e-9)
+
+
+def test_run_cut_without_an_escape_fails():
+    print("a run that ends early while every state is well inside the rails")
+    runs = [cut(make_run(base), 3e-6) for _ in range(3)]
+    with pytest.raises(chaos.MeasureError):
+        chaos.escape_figures(runs, VDD)

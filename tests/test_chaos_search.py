@@ -165,3 +165,14 @@ def test_search_stops_when_the_code_has_no_effect():
     mixed[10.0] = (0.9e-6, 2.2, 0.0)
     assert not bench.code_has_no_effect(mixed, 1.5e-6)
     assert not bench.code_has_no_effect({}, 1.5e-6)
+
+
+def test_escape_flag_watches_every_state_node_and_the_preset():
+    print("escape flag and stop line of a trial")
+    source, stop = bench.escape_lines(1.0, 1.2, True)
+    for node in bench.chaos.STATE_NODES:
+        assert f"v(xdut.{node})" in source
+    assert "u(v(rst)-0.6)" in source and "u(time-1.005e-06)" in source
+    assert f"u({bench.chaos.RAIL_MARGIN}-v(xdut.x1p))" in source and "-1.1000)" in source
+    assert stop.splitlines() == ["save v(escape)", "stop when v(escape) > 0.5"]
+    assert bench.escape_lines(1.0, 1.2, False) == ("", "")
