@@ -12,7 +12,7 @@ include model/model.mk
 PACKAGES := numpy scipy matplotlib pytest
 TOOLS    := ngspice verilator iverilog $(SIGNOFF)
 
-.PHONY: all deps logic layout pictures sim hold-start test signoff check clean
+.PHONY: all deps logic layout pictures sim hold-start extracted-run test signoff check clean
 
 # simulate the whole circuit at typical, then keep its bits and a plot of x1
 all: sim
@@ -45,6 +45,12 @@ sim: logic layout
 # the hold's own search from rst on transistors at tt, about two hours on two cores; not part of CI
 hold-start: logic
 	$(PYTHON) benches/hold_start.py
+
+# 10 us of the whole circuit at the slow corner with the extracted tanh cell, squarers and mixer; not part of CI
+EXTRACTED_CORNER ?= slow
+extracted-run: logic layout
+	$(SIGNOFF) extract $(CORE)
+	$(PYTHON) benches/extracted_run.py $(EXTRACTED_CORNER)
 
 test: deps logic model
 	$(PYTHON) -m pytest -q tests

@@ -265,14 +265,16 @@ def run_ngspice(deck, folder, name):
         handle.write(deck)
     print(f"chaos: running {name}", file=sys.stderr, flush=True)
     log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    errors = os.path.join(folder, f"{name}.err")
+    # keep stderr apart, because its notes can land inside a half-written echo line on stdout
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=error_handle)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     text = open(log).read()
     if process.returncode != 0:
-        raise BenchError(f"ngspice failed on {name}, see {log}")
+        raise BenchError(f"ngspice failed on {name}, see {log} and {errors}")
     return text
 
 

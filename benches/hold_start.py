@@ -3,7 +3,6 @@
 import importlib.util
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -12,48 +11,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = importlib.util.spec_from_file_location("chaos_bench", os.path.join(ROOT, "benches", "chaos.py"))
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import standalone  # noqa: E402
 
-CORNER = """* tt, written by benches/hold_start.py
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.lib {models}/cornerHBT.lib hbt_typ
-.lib {models}/cornerDIO.lib dio_tt
-.option seed=1 method=gear reltol=1e-4
-.temp 27
-.param vdd=1.2
-"""
 # the model's search reaches valid near sample 1,300, so the kick comes 150 us after the logic reset
 KICK_US = 150.0
 AFTER_KICK_US = 8.0
 
 
-def prepare(folder):
-    """Header of the typical corner and the netlist of the leaf cells, as the sign-off gives them."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise bench.BenchError("PDK_ROOT is not set")
-    models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    if not os.path.isdir(models):
-        raise bench.BenchError(f"no kit models under {models}")
-    with open(os.path.join(ROOT, "signoff", "torrix.toml"), "rb") as handle:
-        cells = tomllib.load(handle)["library"]["cells"]
-    os.makedirs(folder, exist_ok=True)
-    header = os.path.join(folder, "header.spice")
-    netlist = os.path.join(folder, "cells.spice")
-    with open(header, "w") as handle:
-        handle.write(CORNER.format(models=models))
-    with open(netlist, "w") as handle:
-        for cell in cells:
-            handle.write(open(os.path.join(ROOT, "cells", f"{cell}.sp")).read() + "\n")
-    return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.2"}
-
-
 def main():
     folder = os.path.join(ROOT, "build", "hold_start")
     try:
-        env = prepare(folder)
+        env = standalone.prepare(folder, "tt")
         if not os.path.isfile(bench.LOGIC):
             raise bench.BenchError(f"missing {bench.LOGIC}; build it with make logic")
         k, b3, vcm = bench.calibrate(env, folder)
@@ -63,6 +32,8 @@ def main():
         common = bench.settings(env, 0, 0.0, enable=False)
         common["stop"] = bench.LOGIC_RESET_US + KICK_US + AFTER_KICK_US
         common["kick_time"] = bench.LOGIC_RESET_US + KICK_US
+        # no stop at an escape: the hold's own search restarts after each one
+        common["escape_source"], common["escape_stop"] = bench.escape_lines(0.0, common["vdd"], False)
         amplitude = bench.KICK_MV * 1e-3 * bench.C_DIFF / (bench.KICK_NS * 1e-9)
         decks = {name: bench.RUN.format(name=name, sources=bench.sources(k, b3, vcm, common["vdd"]),
                                         kick_amp=f"{kick:.6g}", **common)
@@ -70,7 +41,8 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             list(pool.map(lambda name: bench.run_ngspice(decks[name], folder, f"run_{name}"), decks))
         run_a, run_c = (bench.chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "ac")
-    except (bench.BenchError, bench.chaos.MeasureError, bench.multiplier_fit.FitError) as error:
+    except (standalone.SetupError, bench.BenchError, bench.chaos.MeasureError,
+            bench.multiplier_fit.FitError) as error:
         print(f"hold_start: {error}", file=sys.stderr)
         return 1
 

@@ -60,6 +60,9 @@ Output mirror ratio off with short channels
 Multiplier output conductance
    The output conductance at each x4 node was about 1.9 uS, because the intrinsic gain of these devices is only 20 to 30 at any length. Regulated cascodes on the NMOS side brought it to 0.13 to 0.18 uS. The PMOS side has no headroom for regulation and keeps a plain cascode.
 
+x2 passed through the multiplier under mismatch
+   With mismatch the multiplier adds a term c x2 to the x4 rate that tanh does not weight and no static trim can cancel. The multiplier bench prints c as x2_feed_units, the slope of the output against x2 where the fitted tanh crosses zero. Over 30 samples at tt its sigma is 0.160 (worst -0.363). RK4 runs of the leaky equations from the preset keep a chaotic window for c down to -0.133, but from -0.134 every K escapes within 22 to 26 units, as the mismatch samples of the chaos bench do. Positive c up to +1.0 only moves the window to lower K. Single samples rerun with groups of devices free of mismatch traced c to the gain error between the two copies of each V-I mirror diode (sigma about 0.10) and to the squarers' reference loops (about 0.11). V-I mirrors of 3/0.5 um in two fingers, with the lead capacitors retuned, cut the sigma to 0.126, but together with the bias current cut the whole circuit at tt then escaped within 0.23 us at 9 of 12 codes, so the mirrors are unchanged. The same runs showed b1 spreading with a sigma of 0.23 under mismatch, and the window closes between b1 = 2.1 and 2.2, so b1's spread is a second cause.
+
 Lead that depended on the operating point
    A capacitor between internal nodes of the tanh cell gave phase lead that moved with x1 (+12 to +25 degrees at x1 = -0.1 V). Resistor-capacitor leads on the gates of the mirror diodes replaced it, because their zero does not move with the operating point.
 
@@ -161,6 +164,21 @@ Mismatch samples escaped at every code
 
 Sign-off over its time limit
    The whole sign-off took 2868 s, against 40 minutes for all of CI. Seven chaos benches ran at once, and in the four mismatch samples every trial and all three runs went on for their whole length after the states had reached a rail, swinging between the rails and the presets. Each run now carries an escape flag on every state node and on the preset, and ngspice stops the run when it rises. The flag must be saved, because ngspice tests a stop condition only on saved vectors; without the save line no run stopped. A mismatch sample's bench fell from about 25 to 6 processor-minutes, and the tt figures did not move.
+
+No chaotic code at the slow corner
+   At slow every code that held gave a periodic orbit of 0.31 to 0.41 units, and 3 us trials at codes down to 0.1 LSB apart at the escape edge found chaos only as a transient that escaped within 0.1 to 1 us. The equations with each transconductor compressed as measured at slow (incremental Gm 0.27 at ±220 mV) keep a chaotic window of about 0.0001 units in K, one fine LSB, against 0.0004 with linear integrators. The integrators' linearity is listed as unmet. At the slow corner the escapes from codes below the held band also end with x1 at the positive rail, so the bench's escape type reads them as high and its second round starts 10 LSB above the low escape; the fine trials cover that gap.
+
+No chaotic window at the fast corner
+   At fast the held trials swing from rail to rail. b1 is 2.19 there, and the equations with b1 = 2.19 have no chaotic window at any K: the orbit is periodic from K = -0.00035 to +0.00075 and escapes below. The window closes between b1 = 2.1 and 2.2, so the fast corner waits for b1 within its ±4 %.
+
+Supply cut moved the orbit at tt
+   Bias outputs of 2.5 uA, with the receiving reference diodes made of five series pairs at the same density, cut the bias cell from 91.8 to 30.6 uA and the whole circuit to 542.8 uA at tt, with every block figure at tt within 0.2 %. The search then took -53.2, whose run A was chaotic for 3 us and then settled on a periodic orbit (kicked-twin separation 0.036). Run for 7 us, one of the four codes that had held its 1.5 us trial stayed chaotic, one became periodic and two escaped, so the bench's short trials cannot tell a chaotic transient from chaos. The cut was not kept, and the search is listed as open.
+
+Reading lines split by solver notes
+   A reading run printed 'reading ' and then, on the next lines, the gmin-stepping notes that ngspice writes to stderr, before the rest of the echo. The bench now writes stderr to a file of its own, so every echo line stays whole.
+
+Start-up run could not start
+   make hold-start stopped before its first run twice. Its deck took the run template of the chaos bench without the escape lines that the template gained, and once those were given, ngspice could not find the kit's PSP model, because the run folder had no .spiceinit: the sign-off writes one for its own benches, and this target runs outside it. benches/standalone.py now writes the corner header, the .spiceinit and the cell netlist for both runs outside the sign-off, the start-up run and the extracted-core run, and the start-up run gives its runs no escape stop, because the hold's own search restarts after each escape.
 
 Stream 1 held 86 ones in 100 bits
    The stream references sat at zero for every state. The ideal chaotic orbit spends 63 % of its time at x1 > 0, and the circuit's orbit 86 % of the first 100 samples, so stream 1 missed the 20 to 80 window. The references now sit at the medians of the ideal orbit from the model (x1 = 0.07, x2 = -0.03, x3 = 0, x4 = 0.045), and stream 1 holds 58 ones.

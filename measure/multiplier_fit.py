@@ -12,6 +12,8 @@ X1_RANGE = (-0.27, 0.56)
 X2_SPAN = 0.55
 DAC_SPAN_UNITS = 0.01875
 TRIM_CODES = 63
+# tanh values on either side of the zero where the x2 slope is also read
+SIDE_TANH = 0.5
 
 
 class FitError(Exception):
@@ -114,6 +116,35 @@ def trim_steps(codes, i_d, k, gm, early=None):
             "monotonic": bool(np.all(steps > 0))}
 
 
+def x2_feed(v1, v2, i_d, k, b3, gm):
+    """Slope of the output against x2 where tanh(k*v1 - b3) = 0, in units of the x4 rate per unit of x2.
+
+    A straight line over the x2 span at each x1 of the grid drops the even-order terms, and the slopes are
+    interpolated in v1. The slopes at tanh = -SIDE_TANH and +SIDE_TANH tell a constant term from one that
+    follows tanh squared.
+    """
+    v1 = np.asarray(v1, float)
+    v2 = np.asarray(v2, float)
+    i_d = np.asarray(i_d, float)
+    vu = B2 / k
+    grid = np.unique(np.round(v1, 9))
+    slopes = []
+    for value in grid:
+        rows = np.isclose(v1, value, atol=1e-9) & (np.abs(v2 / vu) <= X2_SPAN + 1e-9)
+        if rows.sum() < 3 or np.ptp(v2[rows]) <= 0:
+            raise FitError(f"too few x2 points at v1 = {value:.4g} V for the x2 slope")
+        slopes.append(np.polyfit(v2[rows], i_d[rows], 1)[0] / gm)
+    slopes = np.array(slopes)
+
+    def read(tanh_value):
+        v1_at = (np.arctanh(tanh_value) + b3) / k
+        if not grid[0] <= v1_at <= grid[-1]:
+            raise FitError(f"tanh = {tanh_value} lies at v1 = {v1_at:.4g} V, outside the swept x1")
+        return float(np.interp(v1_at, grid, slopes))
+
+    return {"feed_units": read(0.0), "low_units": read(-SIDE_TANH), "high_units": read(SIDE_TANH)}
+
+
 def fit_multiplier(v1, v2, i1, i_d, gm=GM):
     """Gain b1 and the zero-input residual of the multiplier, against the tanh fitted from i1."""
     tanh_fit = fit_tanh(v1[np.isclose(v2, v2[np.argmin(np.abs(v2))])],
@@ -175,6 +206,7 @@ def main(argv):
             fit = fit_multiplier(*(data[:, n] for n in range(4)), gm=gm)
             before = zero_output(untrimmed[:, 0], untrimmed[:, 1], fit["k"], fit["b3"], gm)
             trim = trim_steps(sweep[:, 0], sweep[:, 1], fit["k"], gm, early=sweep[:, 2])
+            feed = x2_feed(data[:, 0], data[:, 1], data[:, 3], fit["k"], fit["b3"], gm)
             print(f"gm_us = {1e6 * gm:.5g}")
             print(f"slope_per_v = {fit['k']:.5g}")
             print(f"offset = {fit['b3']:.5g}")
@@ -189,6 +221,9 @@ def main(argv):
             print(f"trim_monotonic = {int(trim['monotonic'])}")
             print(f"untrimmed_over_span = {before / trim['span_units']:.5g}")
             print(f"shape_error_pct = {fit['shape_error_pct']:.4g}")
+            print(f"x2_feed_units = {feed['feed_units']:.5g}")
+            print(f"x2_slope_low_units = {feed['low_units']:.5g}")
+            print(f"x2_slope_high_units = {feed['high_units']:.5g}")
     except FitError as err:
         print(f"multiplier_fit: {err}", file=sys.stderr)
         return 1

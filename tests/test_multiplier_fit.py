@@ -86,6 +86,36 @@ def test_zero_units_picks_the_worst(sign):
     assert result["b1"] == pytest.approx(2.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("feed", [0.0, 0.12, -0.3])
+def test_x2_feed_known_slope(feed):
+    print(f"checking the x2 feedthrough against a known slope of {feed}")
+    k, b3 = 6.5, 0.55
+    v1, v2, i1, i_d = multiplier_data(b1=2.0, k=k, b3=b3)
+    # add the feedthrough, an even-order term in x2 and a static offset, which the slope must ignore
+    i_d = i_d + feed * fit.GM * v2 + 0.4 * fit.GM * v2 ** 2 + 1e-6
+    result = fit.x2_feed(v1, v2, i_d, k, b3, fit.GM)
+    assert result["feed_units"] == pytest.approx(feed, abs=1e-4)
+    assert result["low_units"] == pytest.approx(feed - 1.0, abs=2e-3)
+    assert result["high_units"] == pytest.approx(feed + 1.0, abs=2e-3)
+
+
+def test_x2_feed_follows_the_tanh_zero():
+    print("checking that the feedthrough is read where tanh crosses zero, not at v1 = 0")
+    k, b3 = 6.5, 0.3
+    v1, v2, i1, i_d = multiplier_data(b1=2.0, k=k, b3=b3)
+    result = fit.x2_feed(v1, v2, i_d, k, b3, fit.GM)
+    assert abs(result["feed_units"]) < 1e-4
+    assert fit.x2_feed(v1, v2, i_d, k, b3, 2 * fit.GM)["high_units"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_x2_feed_refuses_a_short_x1_sweep():
+    print("checking that an x1 sweep short of tanh = +0.5 is refused")
+    v1, v2, i1, i_d = multiplier_data()
+    keep = v1 < 0.09
+    with pytest.raises(fit.FitError):
+        fit.x2_feed(v1[keep], v2[keep], i_d[keep], 6.5, 0.55, fit.GM)
+
+
 def trim_data(step=0.3e-6, zero=0.0, bow=0.0):
     codes = np.arange(-fit.TRIM_CODES, fit.TRIM_CODES + 1, dtype=float)
     return codes, zero + step * codes + bow * np.sin(np.pi * codes / 32)
@@ -181,6 +211,8 @@ def test_script_prints_figures(tmp_path):
     assert float(figures["untrimmed_zero_units"]) == pytest.approx(1e-6 / (80e-6 * vu), rel=1e-3)
     assert float(figures["trim_step_units"]) == pytest.approx(0.3e-6 / (80e-6 * vu), rel=1e-3)
     assert float(figures["untrimmed_over_span"]) == pytest.approx(1e-6 / (63 * 0.3e-6), rel=1e-3)
+    assert abs(float(figures["x2_feed_units"])) < 1e-4
+    assert float(figures["x2_slope_high_units"]) == pytest.approx(1.0, abs=2e-3)
     write_columns(tmp_path / "tanh.txt", tanh_data())
     run = subprocess.run([sys.executable, SCRIPT, "tanh"], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr

@@ -110,6 +110,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus
 | `make` | Builds the hold logic for d_cosim and the core layout, runs the chaos bench of the whole circuit at typical, and writes its bits and a plot of x1 to `build/torrix_tt/` |
 | `make check` | Builds the logic, the model and the layout from source, runs `signoff run` on `signoff/nonlinear_core.toml` and `signoff/torrix.toml`, and then the project's own tests |
 | `make hold-start` | Runs the hold's own search from rst on transistors at tt, then 8 us of tracking with a kicked twin (outside CI) |
+| `make extracted-run` | Extracts the drawn tanh cell, squarers and mixer with `signoff extract`, then runs the whole circuit for 10 us after release at the slow corner (`EXTRACTED_CORNER=tt` or `fast` for the others) with those netlists in place of their schematics, at the codes that the operating-point reading predicts; prints the run's processor time (outside CI) |
 | `make layout`, `make pictures` | Draws the nonlinear core into `build/layout/`, and redraws the layout pictures in `doc/` |
 
 While you work on one block, run its bench alone, for example `signoff sim signoff/torrix.toml integrator --corner slow --samples 0`.
@@ -119,7 +120,8 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 | Run | Time | Conditions |
 |---|---|---|
 | Whole `.ci/run` in a fresh clone | 65 min (make check 3,895 s), not within 40 min | 8 cores; an earlier commit with the faster hold comparator |
-| Chaos bench at tt | about 14 min | alone on 8 cores |
+| Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
+| Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | One 10 us whole-circuit transient at the slow corner with the extracted core | not run: the chaos bench still simulates the schematics; run A prints its processor time as run_a_seconds | |
 
 ## Layout
