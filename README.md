@@ -122,7 +122,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 | Whole `.ci/run` in a fresh clone | 65 min (make check 3,895 s), not within 40 min | 8 cores; an earlier commit with the faster hold comparator |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
-| One 10 us whole-circuit transient at the slow corner with the extracted core | not run: the chaos bench still simulates the schematics; run A prints its processor time as run_a_seconds | |
+| One 10 us whole-circuit transient at the slow corner with the extracted core | 730.5 processor-seconds (12.2 min) for 11.05 us of run A, 12.5 min for the whole `make extracted-run` | one core, beside the start-up run on two; extracted tanh cell, squarers and mixer, the rest from the schematics; at the predicted codes (trim 0, fine -17.84) the states reached a rail 4.2 us after release, with x1 at +2.33 units |
 
 ## Layout
 
