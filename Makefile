@@ -42,7 +42,7 @@ sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) chaos --corner tt --samples 0
 	$(PYTHON) measure/plot_run.py $(RUN_TT)/run_a.dat build/torrix_tt
 
-# the hold's own search from rst on transistors at tt, about two hours on two cores; not part of CI
+# the hold's own search from rst on transistors at tt, 116 min on two cores; not part of CI
 hold-start: logic
 	$(PYTHON) benches/hold_start.py
 

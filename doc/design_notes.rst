@@ -180,6 +180,9 @@ Reading lines split by solver notes
 Start-up run could not start
    make hold-start stopped before its first run twice. Its deck took the run template of the chaos bench without the escape lines that the template gained, and once those were given, ngspice could not find the kit's PSP model, because the run folder had no .spiceinit: the sign-off writes one for its own benches, and this target runs outside it. benches/standalone.py now writes the corner header, the .spiceinit and the cell netlist for both runs outside the sign-off, the start-up run and the extracted-core run, and the start-up run gives its runs no escape stop, because the hold's own search restarts after each escape.
 
+Start-up run escaped after 40 us of tracking
+   The first complete start-up run at tt reached valid 110.9 us after the logic reset, at trim 0 and fine -77 LSB, and held the orbit off the rails for 40 us while the tracking moved the fine code between -76 and -80. The x1 swing then grew from 175 to 252 mV and the states reached a rail, so the tracked orbit drifted towards the escape edge. The run's own read-out had taken the kicked-twin separation over a fixed 3 us after the kick, across that escape, and printed 0.71; it now reads the twin only until run A reaches a rail and prints how long the orbit was kept after valid. The cause of the drift has not been traced; no second start-up run has been made. It stays listed.
+
 Stream 1 held 86 ones in 100 bits
    The stream references sat at zero for every state. The ideal chaotic orbit spends 63 % of its time at x1 > 0, and the circuit's orbit 86 % of the first 100 samples, so stream 1 missed the 20 to 80 window. The references now sit at the medians of the ideal orbit from the model (x1 = 0.07, x2 = -0.03, x3 = 0, x4 = 0.045), and stream 1 holds 58 ones.
 

@@ -68,6 +68,7 @@ Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt c
 | Stream comparator offset sigma (comparator_offset) | 3.97 mV | at most 8 mV | schematic, sign-off run, 30 samples |
 | Hold comparator offset sigma (cmp5_offset) | 2.95 mV, not met | at most 2 mV | schematic, comparator_hold bench, 30 samples at tt |
 | Model eigenvalues and hold tests | met, 2 listed misses | | model, tests/test_model.py |
+| Start-up on transistors, tt: time to valid and codes | valid 110.9 us after the logic reset, at trim 0 and fine -77 LSB; the orbit then stayed off the rails for 40.0 us (x1 swing 175 mV for 30 us, 252 mV in the last 8), and reached a rail at 151.07 us, 0.87 us after the kick, so its 10 us of chaos is not shown | | schematic, `make hold-start` (`benches/hold_start.py --read` prints the figures again from its runs) |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
@@ -109,7 +110,7 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus
 |---|---|
 | `make` | Builds the hold logic for d_cosim and the core layout, runs the chaos bench of the whole circuit at typical, and writes its bits and a plot of x1 to `build/torrix_tt/` |
 | `make check` | Builds the logic, the model and the layout from source, runs `signoff run` on `signoff/nonlinear_core.toml` and `signoff/torrix.toml`, and then the project's own tests |
-| `make hold-start` | Runs the hold's own search from rst on transistors at tt, then 8 us of tracking with a kicked twin (outside CI) |
+| `make hold-start` | Runs the hold's own search from rst on transistors at tt, then a kicked twin 150 us after the logic reset; `--read` prints the figures again from the stored runs (outside CI) |
 | `make extracted-run` | Extracts the drawn tanh cell, squarers and mixer with `signoff extract`, then runs the whole circuit for 10 us after release at the slow corner (`EXTRACTED_CORNER=tt` or `fast` for the others) with those netlists in place of their schematics, at the codes that the operating-point reading predicts; prints the run's processor time (outside CI) |
 | `make layout`, `make pictures` | Draws the nonlinear core into `build/layout/`, and redraws the layout pictures in `doc/` |
 
@@ -122,6 +123,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 | Whole `.ci/run` in a fresh clone | 65 min (make check 3,895 s), not within 40 min | 8 cores; an earlier commit with the faster hold comparator |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
+| Start-up run (`make hold-start`) | 116 min, 229 processor-minutes | two runs of 158 us on two cores, with the extracted-core run on a third |
 | One 10 us whole-circuit transient at the slow corner with the extracted core | 730.5 processor-seconds (12.2 min) for 11.05 us of run A, 12.5 min for the whole `make extracted-run` | one core, beside the start-up run on two; extracted tanh cell, squarers and mixer, the rest from the schematics; at the predicted codes (trim 0, fine -17.84) the states reached a rail 4.2 us after release, with x1 at +2.33 units |
 
 ## Layout
