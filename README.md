@@ -43,7 +43,7 @@ The reset switches carry each transconductor's output current while the states a
 
 ## Results
 
-Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt come from `signoff sim signoff/torrix.toml chaos --corner tt --samples 0` on the committed circuit; the block figures come from the whole sign-off run of `.ci/run` in a fresh clone (`build/signoff/torrix/spec/table.md`), except where a line names another run. That sign-off run used a faster hold comparator, whose figures are given in the design notes, so the cmp5_offset line below comes from a separate 30-sample run of the committed cell.
+Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt come from `signoff sim signoff/torrix.toml chaos --corner tt --samples 0` on the committed circuit; the block figures, and the same chaos-bench figures again, come from the whole sign-off run of `.ci/run` in a fresh clone of the committed circuit (`build/signoff/torrix/spec/table.md` and `values.csv`), except where a line names another run.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
@@ -54,12 +54,14 @@ Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt c
 | Found codes, tt | trim 0, fine -51.78 LSB (predicted -16.78) | | schematic, chaos bench, tt |
 | Supply current, tt (supply_current) | 605.8 uA, not met | at most 540 uA | schematic, chaos bench, tt |
 | Active streams at slow and fast, and in the four mismatch samples | 0, not met | 4 | schematic, sign-off run |
-| Integrator excess phase (integrator_phase) | 0.03 to 0.77 deg | at most 3 deg | schematic, sign-off run, every corner |
-| Integrator unity-gain frequency | 15.63 to 15.70 MHz at tt, 12.86 to 18.84 MHz over corners | 15.1 to 16.7, 12.7 to 19.1 | schematic, sign-off run |
-| Integrator rate match | within ±1.97 % | ±2 % | schematic, sign-off run |
+| Found codes at slow, at fast and in mismatch samples 1 to 4 (predicted in brackets) | slow trim 0, fine -34.27 (-17.84); fast trim 0, fine +9.48 (-14.09); samples trim -20, +3, +12, -32 with fine -51.04, -125.2, -27.39, +15.11 (+23.96, -50.2, +47.61, -9.89), where every trial escaped | | schematic, sign-off run |
+| t_div, kicked-twin separation and rail margin at slow and fast | slow 5.2 us (never diverged), 0.008, 405 mV; fast 5.2 us (never diverged), 0.002, 135 mV; the samples stop at their escape, rail margin 98.8 to 99.2 mV there | | schematic, sign-off run |
+| Integrator excess phase (integrator_phase) | 0.04 to 0.78 deg | at most 3 deg | schematic, sign-off run, every corner |
+| Integrator unity-gain frequency | 15.63 to 15.77 MHz at tt, 12.86 to 18.93 MHz over corners | 15.1 to 16.7, 12.7 to 19.1 | schematic, sign-off run |
+| Integrator rate match | within ±1.31 % | ±2 % | schematic, sign-off run |
 | Integrator leak | 0.0081 to 0.0159 | 0.008 to 0.016 | schematic, sign-off run |
-| a1, a2 | 0.976 to 1.026, 0.521 to 0.532 | ±3 % | schematic, sign-off run |
-| CMFB phase margin (cmfb_stability) | 48.1 to 57.8 deg | at least 45 deg | schematic, sign-off run |
+| a1, a2 | 0.986 to 1.018, 0.521 to 0.532 | ±3 % | schematic, sign-off run |
+| CMFB phase margin (cmfb_stability) | 48.2 to 58.7 deg | at least 45 deg | schematic, sign-off run |
 | Bias settling (bias_startup) | 0 us | at most 2 us | schematic, sign-off run |
 | Squarer error (squarer_error) | 0.80 to 3.02 % | at most 5 % | schematic, sign-off run; 3.02 % on the extracted squarer |
 | Multiplier gain b1 (multiplier_gain) | 1.95 to 2.19, not met at fast | 1.92 to 2.08 | schematic, sign-off run |
@@ -120,7 +122,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 
 | Run | Time | Conditions |
 |---|---|---|
-| Whole `.ci/run` in a fresh clone | 65 min (make check 3,895 s), not within 40 min | 8 cores; an earlier commit with the faster hold comparator |
+| Whole `.ci/run` in a fresh clone | 36.2 min (make check 2,169 s), within 40 min | 8 cores, empty HOME, commit 8e2f31a; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | Start-up run (`make hold-start`) | 116 min, 229 processor-minutes | two runs of 158 us on two cores, with the extracted-core run on a third |
