@@ -123,6 +123,22 @@ def rail_margin(run, vdd, start, stop=None):
     return min(low, vdd - high)
 
 
+def spectral_peak(run, start, settle=0.5e-6, step=1e-9, lowest=1e6):
+    """Frequency of the largest line of x1's spectrum after release, in Hz, above lowest.
+
+    x1 is resampled at step from settle after the release to the end of the run and weighted by a Hann
+    window; the resolution is one over that length, 0.1 MHz for run A.
+    """
+    times = np.arange(start + settle, run["time"][-1], step)
+    if len(times) < 1000:
+        raise MeasureError("too little of the run after release for a spectrum")
+    x1 = np.interp(times, run["time"], run["x1"])
+    spectrum = np.abs(np.fft.rfft((x1 - x1.mean()) * np.hanning(len(x1))))
+    frequencies = np.fft.rfftfreq(len(x1), step)
+    above = frequencies > lowest
+    return float(frequencies[above][np.argmax(spectrum[above])])
+
+
 def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
     run_a, run_b, run_c = runs
     starts = [release_time(run, vdd) for run in runs]
@@ -163,6 +179,7 @@ def figures(runs, vdd, kick_after, span, late, bit_count, bit_delay):
                                 late_ratio(run_b, starts[1], run_b["time"][-1], late)),
         "kick_separation": ratio,
         "x1_swing_mv": 1e3 * swing(run_a["x1"][keep]),
+        "x1_peak_mhz": 1e-6 * spectral_peak(run_a, start),
         "restarts": sum(restarts(run, vdd, s) for run, s in zip(runs, starts)),
     }
     for name in STREAMS:

@@ -262,3 +262,24 @@ def test_run_cut_without_an_escape_fails():
     runs = [cut(make_run(base), 3e-6) for _ in range(3)]
     with pytest.raises(chaos.MeasureError):
         chaos.escape_figures(runs, VDD)
+
+
+@pytest.mark.parametrize("frequency", [11.8e6, 15.9e6])
+def test_spectral_peak_of_a_known_tone(frequency):
+    print(f"checking the x1 spectral peak against a tone at {frequency / 1e6} MHz with a weaker one at 3 MHz")
+    run = make_run(lambda time: 0.1 * np.sin(2 * np.pi * frequency * time) + 0.03 * np.sin(2 * np.pi * 3e6 * time))
+    peak = chaos.spectral_peak(run, RELEASE)
+    assert peak == pytest.approx(frequency, abs=0.11e6)
+
+
+def test_spectral_peak_in_the_figures():
+    print("checking that run A's figures carry the x1 spectral peak of the 15 MHz test orbit")
+    result = measure([make_run(base), make_run(diverging(3e-6)), make_run(kicked(6e-6, 0.1))])
+    assert result["x1_peak_mhz"] == pytest.approx(15.0, abs=0.11)
+
+
+def test_spectral_peak_needs_a_run_after_release():
+    print("checking that a run ending at its release gives no spectrum")
+    run = make_run(base)
+    with pytest.raises(chaos.MeasureError):
+        chaos.spectral_peak(run, STOP - 0.6e-6)
