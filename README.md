@@ -55,6 +55,7 @@ Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt c
 | Supply current, tt (supply_current) | 605.8 uA, not met | at most 540 uA | schematic, chaos bench, tt |
 | Active streams at slow and fast, and in the four mismatch samples | 0, not met | 4 | schematic, sign-off run |
 | Found codes at slow, at fast and in mismatch samples 1 to 4 (predicted in brackets) | slow trim 0, fine -34.27 (-17.84); fast trim 0, fine +9.48 (-14.09); samples trim -20, +3, +12, -32 with fine -51.04, -125.2, -27.39, +15.11 (+23.96, -50.2, +47.61, -9.89), where every trial escaped | | schematic, sign-off run |
+| Dominant x1 spectral line of run A (x1_peak_mhz) | 15.21 MHz at tt, 12.40 at slow, 8.54 at fast (0.1 MHz resolution) | | schematic, sign-off run |
 | t_div, kicked-twin separation and rail margin at slow and fast | slow 5.2 us (never diverged), 0.008, 405 mV; fast 5.2 us (never diverged), 0.002, 135 mV; the samples stop at their escape, rail margin 98.8 to 99.2 mV there | | schematic, sign-off run |
 | Integrator excess phase (integrator_phase) | 0.04 to 0.78 deg | at most 3 deg | schematic, sign-off run, every corner |
 | Integrator unity-gain frequency | 15.63 to 15.77 MHz at tt, 12.86 to 18.93 MHz over corners | 15.1 to 16.7, 12.7 to 19.1 | schematic, sign-off run |
@@ -122,7 +123,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 
 | Run | Time | Conditions |
 |---|---|---|
-| Whole `.ci/run` in a fresh clone | 36.2 min (make check 2,169 s), within 40 min | 8 cores, empty HOME, commit 8e2f31a; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
+| Whole `.ci/run` in a fresh clone | 30.4 min (make check 1,823 s) for commit b7bdf47, and 36.2 min (make check 2,169 s) for 8e2f31a, which gave the same figures; within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | Start-up run (`make hold-start`) | 116 min, 229 processor-minutes | two runs of 158 us on two cores, with the extracted-core run on a third |
