@@ -480,7 +480,9 @@ def settings(env, trim, code, enable=True):
                 trim_nodes=" ".join(trim_names), trim_digital=" ".join(f"d_{n}" for n in trim_names),
                 din=" ".join(reversed(din)), dout=" ".join(reversed(dout)), logic=LOGIC,
                 dout_list=" ".join(dout), volts_list=" ".join(volts for _, volts, _ in LOGIC_OUTPUTS),
-                logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6, dut=DUT)
+                logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6, dut=DUT,
+                # no escape stop unless run_decks asks for one
+                escape_source="", escape_stop="")
 
 
 def escape_lines(release, vdd, stop):

@@ -6,18 +6,14 @@ cell from its schematic. The codes are the ones the operating-point reading pred
 with no search; run A then lasts RUN_AFTER_US after the release, as in the chaos bench, and the run's
 processor time is printed beside what the orbit did.
 """
-import importlib.util
 import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("chaos_bench", os.path.join(ROOT, "benches", "chaos.py"))
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import standalone  # noqa: E402
 
-CORE = ("torrix_tanh", "torrix_squarer", "torrix_mixer")
+bench = standalone.bench
 
 
 def main(argv):
@@ -27,7 +23,9 @@ def main(argv):
               file=sys.stderr)
         return 1
     folder = os.path.join(ROOT, "build", "extracted_run", corner)
-    extracted = {cell: os.path.join(ROOT, "build", "extracted", f"{cell}.spice") for cell in CORE}
+    # the drawn cells, as signoff extract writes them
+    extracted = {cell: os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+                 for cell in standalone.library("nonlinear_core.toml")}
     try:
         env = standalone.prepare(folder, corner, extracted)
         if not os.path.isfile(bench.LOGIC):
@@ -40,8 +38,7 @@ def main(argv):
         bench.run_ngspice(deck, folder, "run_a")
         kept, x1_end, swing = bench.trial_outcome(os.path.join(folder, "run_a.dat"), float(env["SIGNOFF_VDD"]),
                                                   bench.RUN_AFTER_US * 1e-6, k, b3)
-    except (standalone.SetupError, bench.BenchError, bench.chaos.MeasureError,
-            bench.multiplier_fit.FitError) as error:
+    except standalone.ERRORS as error:
         print(f"extracted_run: {error}", file=sys.stderr)
         return 1
     print(f"corner = {corner}")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Torrix start-up run: the hold's own search on transistors at tt, then 10 us of tracking."""
-import importlib.util
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,11 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SPEC = importlib.util.spec_from_file_location("chaos_bench", os.path.join(ROOT, "benches", "chaos.py"))
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import standalone  # noqa: E402
+
+bench = standalone.bench
 
 # the model's search reaches valid near sample 1,300, so the kick comes 150 us after the logic reset
 KICK_US = 150.0
@@ -26,11 +24,10 @@ def simulate(folder):
         raise bench.BenchError(f"missing {bench.LOGIC}; build it with make logic")
     k, b3, vcm = bench.calibrate(env, folder)
     print(f"hold_start: tanh slope {k:.4g} /V, offset {b3:.4g}", flush=True)
+    # settings() gives no stop at an escape, which this run needs: the hold's own search restarts after each
     common = bench.settings(env, 0, 0.0, enable=False)
     common["stop"] = bench.LOGIC_RESET_US + KICK_US + AFTER_KICK_US
     common["kick_time"] = bench.LOGIC_RESET_US + KICK_US
-    # no stop at an escape: the hold's own search restarts after each one
-    common["escape_source"], common["escape_stop"] = bench.escape_lines(0.0, common["vdd"], False)
     amplitude = bench.KICK_MV * 1e-3 * bench.C_DIFF / (bench.KICK_NS * 1e-9)
     decks = {name: bench.RUN.format(name=name, sources=bench.sources(k, b3, vcm, common["vdd"]),
                                     kick_amp=f"{kick:.6g}", **common)
@@ -51,10 +48,9 @@ def report(run_a, run_c, vdd=1.2):
     print(f"trim_code = {(1 if run_a['trim_sign'][at] > 0.5 else -1) * round(run_a['trim'][at])}")
     print(f"fine_code = {(1 if run_a['sign'][at] > 0.5 else -1) * round(run_a['code'][at])}")
     kick = (bench.LOGIC_RESET_US + KICK_US) * 1e-6
-    low = np.min([run_a[name] for name in bench.chaos.STATE_NODES], axis=0)
-    high = np.max([run_a[name] for name in bench.chaos.STATE_NODES], axis=0)
-    railed = (time > time[at]) & ((low < bench.chaos.RAIL_MARGIN) | (high > vdd - bench.chaos.RAIL_MARGIN))
-    end = time[railed][0] if railed.any() else time[-1]
+    # the tracked orbit ends at the first approach to a rail or the next preset
+    escape = bench.chaos.escape_time(run_a, vdd, time[at])
+    end = time[at] + escape if escape is not None else time[-1]
     print(f"kept_after_valid_us = {1e6 * (end - time[at]):.4g}")
     keep = (time > time[at]) & (time < min(end, kick))
     swing = float(np.ptp(run_a["x1"][keep]))
@@ -71,7 +67,7 @@ def report(run_a, run_c, vdd=1.2):
               file=sys.stderr)
         return 1
     if end < kick + 3e-6:
-        print("hold_start: run A reached a rail within 3 us of the kick, so the twin was read over "
+        print("hold_start: run A escaped within 3 us of the kick, so the twin was read over "
               "a shorter window", file=sys.stderr)
     return 0
 
@@ -83,8 +79,7 @@ def main(argv):
         if "--read" not in argv:
             simulate(folder)
         run_a, run_c = (bench.chaos.load_run(os.path.join(folder, f"run_{name}.dat")) for name in "ac")
-    except (standalone.SetupError, bench.BenchError, bench.chaos.MeasureError,
-            bench.multiplier_fit.FitError) as error:
+    except standalone.ERRORS as error:
         print(f"hold_start: {error}", file=sys.stderr)
         return 1
     return report(run_a, run_c)

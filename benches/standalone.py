@@ -3,10 +3,15 @@
 The sign-off writes these for its own benches; the start-up run and the extracted-core run are make
 targets outside CI, so they write the same three files themselves.
 """
+import importlib.util
 import os
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+_SPEC = importlib.util.spec_from_file_location("chaos_bench", os.path.join(ROOT, "benches", "chaos.py"))
+# the chaos bench's decks and helpers, which both runs outside the sign-off use
+bench = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(bench)
 
 # the specification's three corners, with the kit's library sections for each
 CORNERS = {
@@ -35,6 +40,16 @@ class SetupError(Exception):
     pass
 
 
+# what a run outside the sign-off reports as a failure, with exit 1
+ERRORS = (SetupError, bench.BenchError, bench.chaos.MeasureError, bench.multiplier_fit.FitError)
+
+
+def library(config):
+    """Cells of a sign-off configuration's library."""
+    with open(os.path.join(ROOT, "signoff", config), "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
 def prepare(folder, corner, extracted=None):
     """Write the three files into folder and return the environment that benches/chaos.py reads.
 
@@ -48,16 +63,16 @@ def prepare(folder, corner, extracted=None):
     models = os.path.join(ngspice, "models")
     if not os.path.isdir(models):
         raise SetupError(f"no kit models under {models}")
-    with open(os.path.join(ROOT, "signoff", "torrix.toml"), "rb") as handle:
-        cells = tomllib.load(handle)["library"]["cells"]
+    cells = library("torrix.toml")
     os.makedirs(folder, exist_ok=True)
     values = CORNERS[corner]
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(HEADER.format(corner=corner, models=models, **values))
-    # ngspice reads .spiceinit from its working folder: one thread a run, and the kit's compact models
+    # ngspice reads .spiceinit from its working folder: the settings the sign-off gives its own runs
+    # (one thread, ten digits in wrdata) and the kit's compact models
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
         for model in OSDI_MODELS:
             handle.write(f"osdi {os.path.join(ngspice, 'osdi', model + '.osdi')}\n")
     netlist = os.path.join(folder, "cells.spice")
