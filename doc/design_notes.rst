@@ -163,7 +163,7 @@ Mismatch samples escaped at every code
    In all four mismatch samples every trial escaped within 0.09 to 0.31 us (9 to 31 units), from code -125 to +229 around the predicted trim, to the positive rail in two samples and the negative in two. An offset of K within the fine span needs hundreds of units to move Q that far, so these escapes are not set by the hold codes. A likely cause, not yet confirmed on the whole circuit, is the mismatch of the multiplier's V-I mirrors: they leak x2 into the sum-node difference with about 12 uS rms over 30 seeds (a side run of the multiplier alone), which adds a linear x4' term of about 0.15 x2 and moves the oscillator's eigenvalues. The bench now stops after the first round in that case.
 
 Sign-off over its time limit
-   The whole sign-off took 2868 s, against 40 minutes for all of CI. Seven chaos benches ran at once, and in the four mismatch samples every trial and all three runs went on for their whole length after the states had reached a rail, swinging between the rails and the presets. Each run now carries an escape flag on every state node and on the preset, and ngspice stops the run when it rises. The flag must be saved, because ngspice tests a stop condition only on saved vectors; without the save line no run stopped. A mismatch sample's bench fell from about 25 to 6 processor-minutes, and the tt figures did not move. Two whole runs of .ci/run in fresh clones then took 36.2 and 30.4 min (make check 2169 and 1823 s).
+   The whole sign-off took 2868 s, against 40 minutes for all of CI. Seven chaos benches ran at once, and in the four mismatch samples every trial and all three runs went on for their whole length after the states had reached a rail, swinging between the rails and the presets. Each run now carries an escape flag on every state node and on the preset, and ngspice stops the run when it rises. The flag must be saved, because ngspice tests a stop condition only on saved vectors; without the save line no run stopped. A mismatch sample's bench fell from about 25 to 6 processor-minutes, and the tt figures did not move. Three whole runs of .ci/run in fresh clones then took 36.2, 30.4 and 28.9 min (make check 2169, 1823 and 1730 s).
 
 No chaotic code at the slow corner
    At slow every code that held gave a periodic orbit of 0.31 to 0.41 units, and 3 us trials at codes down to 0.1 LSB apart at the escape edge found chaos only as a transient that escaped within 0.1 to 1 us. The equations with each transconductor compressed as measured at slow (incremental Gm 0.27 at ±220 mV) keep a chaotic window of about 0.0001 units in K, one fine LSB, against 0.0004 with linear integrators. The integrators' linearity is listed as unmet. At the slow corner the escapes from codes below the held band also end with x1 at the positive rail, so the bench's escape type reads them as high and its second round starts 10 LSB above the low escape; the fine trials cover that gap.

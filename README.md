@@ -123,7 +123,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 
 | Run | Time | Conditions |
 |---|---|---|
-| Whole `.ci/run` in a fresh clone | 30.4 min (make check 1,823 s) for commit b7bdf47, and 36.2 min (make check 2,169 s) for 8e2f31a, which gave the same figures; within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
+| Whole `.ci/run` in a fresh clone | 28.9 min (make check 1,730 s) for commit 4ca95c1, with a copy of the shared documents beside the clone; earlier 30.4 min for b7bdf47 and 36.2 min for 8e2f31a; all three gave the same figures; within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | Start-up run (`make hold-start`) | 116 min, 229 processor-minutes | two runs of 158 us on two cores, with the extracted-core run on a third |
@@ -152,7 +152,7 @@ The bench fits a replica tanh cell at the corner and derives every preset and co
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block. Leaves: torrix_bias, torrix_integrator, torrix_gm, torrix_tanh, torrix_squarer, torrix_mixer, torrix_trim_dac, torrix_comparator, torrix_comparator_hold, torrix_hold_dac. Parents with instances only: torrix_multiplier, torrix_core, torrix |
-| `benches/` | ngspice decks of the sign-off benches, the chaos bench script and the start-up run |
+| `benches/` | ngspice decks of the sign-off benches, the chaos bench script, and the two whole-circuit runs outside the sign-off (start-up, extracted core) with their shared set-up |
 | `layout/` | The layout script of the nonlinear core |
 | `rtl/` | torrix_hold (amplitude-hold controller) and torrix_logic (the logic behind one input and one output vector for d_cosim) |
 | `model/` | Real-number model of the oscillator, running the same logic under Verilator |
