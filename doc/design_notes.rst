@@ -202,4 +202,15 @@ Wire loads refused by LVS
    The estimated wire-load capacitors of the schematics count as ideal elements in LVS. The layout script writes a copy of each cell without them, which LVS reads, while the whole-circuit benches keep simulating the schematics with their estimates.
 
 Extracted wiring far above the estimates
-   The extracted wiring on the key nodes is 5 to 18 times the schematics' estimates (tanh tail 72 fF against 3 fF, sum nodes 32 and 43 fF against 5 fF), and the multiplier's lag from x1 at 15.9 MHz grows from 7.4 to 23.7 degrees at tt with all three cells extracted. The lead networks are tuned for the estimates, so the whole-circuit benches stay on the schematics until they are retuned.
+   The extracted wiring on the key nodes was 5 to 18 times the schematics' estimates (tanh tail 72 fF against 3 fF, sum nodes 36 and 48 fF against 5 fF), and the multiplier bench on the extracted cells gave a lag from x1 at 15.9 MHz of 23.7 degrees at tt against 7.4 on the schematic (15.1 against 3.9 from x2). Three causes: every net that spans two rows ran a Metal1 spine at the cell's left edge, so each of its Metal2 tracks reached across the whole cell to that edge; fingers of the tanh stack were drawn one by one, which doubled the drain junctions on the mirror nodes dp and dn; and the sum-node tracks ran beside each other and beside the tail. Removing the wiring of one node group at a time in the extracted netlist traced about 8 degrees to dp and dn and 9 to the sum nodes. The layout script now routes each such net on a Metal3 spine beside its stubs, keeps an empty track on each side of the quiet nets (dp, dn, the sum nodes and the squarer's input and output), and lets neighbouring fingers of those nets share the drain. The wiring fell from 471.1 to 416.9 fF in the tanh cell, from 642.8 to 482.3 fF in the mixer and from 52.6 to 43.0 fF in the squarer, with 22 and 25 fF on the sum nodes and 29 fF on dn. The lag fell to 14.0 degrees from x1 and 9.4 from x2 (multiplier bench on the extracted cells at tt, `signoff sim` on a configuration with the layout keys; schematic values unchanged). That is still about twice the schematic's, so the whole-circuit benches stay on the schematics (next entry).
+
+Lead networks could not be retuned for the extracted core
+   The leads are resistor-capacitor networks on the gates of the mirror diodes, which make each diode look inductive. With the node capacitance doubled, their resonance fell from 42 to 29 MHz (AC sweeps of the multiplier bench's circuit from 159 kHz to 300 MHz), so more lead brings more gain near the orbit's frequency, and less lead more lag. Each attempt below ran the chaos bench at tt on the extracted cells (Magic's netlist, one device a finger), (2) to (4) on the redrawn layout:
+   (1) the leads as designed, on the first layout: every code escaped within 1.2 us.
+   (2) leads retuned for phase (tanh lead resistor 149.5 um, sum-node lead resistor 182 um, x2 lead capacitor 5.95 um square): lag 7.0 and 1.8 degrees, but gain at 15.9 MHz 1.73 and 1.39 against 1.27 and 1.13 on the schematic. Codes -16 to +8 held with x1 swings of 0.1 to 0.45 units, and the run at -10.35 was periodic (kicked-twin separation 0.009, late swing ratio 0.34, no active stream).
+   (3) less lead (sum-node lead resistor 162.5 um, x2 lead capacitor 5.65 um square): lag 11.3 and 4.0 degrees; every code escaped within 0.6 us.
+   (4) the sum nodes' output mirror at L = 0.13 um, which halves the gate load on the sum nodes, and the x2 degeneration at 65.5 um to bring b1 back to 2.042: lag 9.2 and 4.3 degrees, gain 1.40 and 1.18. Codes -60 to -43 held with swings of 0.55 to 0.88 units, as on the schematic, but the run at -48.92 diverged from its twin in 2.76 us and then reached a rail (three restarts), and runs at -52, -55 and -58 alone reached a rail 5.7, 8.1 and 4.4 us after release. The same mirror with less lead (tanh 117 um, sum node 123.5 um) held codes +8 to +14 with swings of 0.37 units only. The short mirror also raised b1 at fast from 2.187 to 2.236 with the old degeneration, and was not kept.
+   The sum node's speed is set by its diode's transconductance against the gate of the gain-8 output device, so a core that matches the schematic's response needs a different gain plan (for example gain 4 at the output with twice the squarer output current, about 40 uA more) rather than another lead. It stays listed.
+
+Merged fingers simulated a different core
+   Magic writes each finger as a device, so the extracted core has 478 transistors against 95 in the schematics, and run A of the chaos bench at tt took 905 and 714 processor-seconds in attempts (2) and (4) against 431 on the schematics; by estimate the whole sign-off on the extracted core would take about twice the present 29 minutes. Merging parallel fingers into one device with ng fingers halved run A (413 s), but the kit's PSP model gives a ten-finger device 19 % less drain capacitance with ng = 10 than as ten devices (30.97 against 38.15 fF at 100 MHz), so the merged core lagged 1.3 degrees less from x1, held a different band of codes (-33 to +8) and its run reached a rail. Merging with m = 10 matched ten devices on one transistor but gave the tanh cell 3 degrees more lag than its separate fingers. Neither was kept.

@@ -20,6 +20,7 @@ POLY = (5, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
+METAL3 = (30, 0)
 METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
@@ -30,8 +31,10 @@ GAP = 0.35           # active to active between units
 TAP_SPAN = 15.0      # row length between substrate or well taps
 TRACK_PITCH = 0.9    # Metal2 channel tracks
 TRACK_WIDTH = 0.2
-STUB_WIDTH = 0.16    # Metal1 stubs and spines
+STUB_WIDTH = 0.16    # Metal1 stubs
+SPINE_WIDTH = 0.2    # Metal3 spines between channels
 SPINE_PITCH = 0.9
+STACK_CLEARANCE = 1.3   # Metal3 spines keep this far from a capacitor's via stacks
 GATE_PAD_DROP = 0.5  # poly contact centre below the active
 CHANNEL_MARGIN = 0.6
 ROW_GAP = 1.2
@@ -174,6 +177,19 @@ def spread_pattern(counts):
     return names + middle + names[::-1]
 
 
+def paired_pattern(counts):
+    """Sequence of neighbouring finger pairs, so each pair can share one diffusion.
+
+    The pairs follow spread_pattern. Where two devices have an odd number of pairs, their middle pairs sit
+    side by side at the centre, so each of those devices has its centroid half a pair off the middle.
+    """
+    for name, count in counts.items():
+        if count % 2:
+            raise LayoutError(f"X{name} has an odd finger count, which a paired row cannot take")
+    names = spread_pattern({name: count // 2 for name, count in counts.items()})
+    return [name for name in names for _ in range(2)]
+
+
 def centred_pattern(counts):
     """Mirror-symmetric sequence with each device in one cluster a side, which keeps its nets short."""
     names = [name for name, count in counts.items() for _ in range(count // 2)]
@@ -186,11 +202,15 @@ def block_pattern(counts):
     return [name for name, count in counts.items() for _ in range(count)]
 
 
-PATTERNS = {"spread": spread_pattern, "centre": centred_pattern, "block": block_pattern}
+PATTERNS = {"spread": spread_pattern, "paired": paired_pattern, "centre": centred_pattern, "block": block_pattern}
 
 
 def spread(*names):
     return [(name, None) for name in names]
+
+
+def paired(*names):
+    return ("paired", spread(*names))
 
 
 def centre(*names):
@@ -214,6 +234,8 @@ class Builder:
         self.placed = {}
         self.y = 0.0
         self.channels = []      # one list of (x, net, y_from) per channel, with its track origin
+        self.stacks = []        # (x, y) of via stacks that pass through Metal3
+        self.quiet = set()      # nets that get an empty track on each side
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
@@ -315,14 +337,24 @@ class Builder:
                 cuts |= {cut, len(sequence) - cut}
         cuts -= {0, len(sequence)}
 
-        # pair neighbouring fingers around a shared source where the row allows it
+        # pair neighbouring fingers around a shared diffusion where the row allows it: the drain where it is a
+        # quiet net, which halves that node's junction, otherwise the source
+        def shared(first, second):
+            nets_a = self.devices[first]["nets"]
+            nets_b = self.devices[second]["nets"]
+            if nets_a[0] == nets_b[0] and nets_a[0] in self.quiet:
+                return "drain"
+            if nets_a[2] == nets_b[2]:
+                return "source"
+            return None
+
         pieces = []
         index = 0
         while index < len(sequence):
             name, width, length = sequence[index]
             if (pairs and 0 < index < len(sequence) - 2 and index + 1 not in cuts
                     and sequence[index + 1][1:] == (width, length)
-                    and self.devices[name]["nets"][2] == self.devices[sequence[index + 1][0]]["nets"][2]):
+                    and shared(name, sequence[index + 1][0])):
                 pieces.append([index, index + 1])
             else:
                 pieces.append([index])
@@ -343,6 +375,8 @@ class Builder:
                     for i in piece]
             if len(piece) == 1:
                 strips = [nets[0][2], nets[0][0]]
+            elif shared(sequence[piece[0]][0], sequence[piece[1]][0]) == "drain":
+                strips = [nets[0][2], nets[0][0], nets[1][2]]
             else:
                 strips = [nets[0][0], nets[0][2], nets[1][0]]
             for k, net in enumerate(strips):
@@ -418,11 +452,13 @@ class Builder:
         # reach the bottom plate through a Metal5 tab on the left
         self.box(METAL5, x0 - 1.9, middle - 0.5, x0, middle + 0.5)
         self.place(self.kit.via("Metal1", "Metal5", 2, 2), x0 - 1.4, middle)
+        self.stacks.append((x0 - 1.4, middle))
 
         # reach the top plate through a TopMetal1 strap on the right
         strap = x0 + width + 2.2
         self.box(TOPMETAL1, x0 + 1.0, middle - 0.82, strap, middle + 0.82)
         self.place(self.kit.via("Metal1", "TopMetal1", 2, 2), strap, middle)
+        self.stacks.append((strap, middle))
 
         stubs = [(x0 - 1.4, bottom_net, middle), (strap, top_net, middle)]
         self.placed[name] = 1
@@ -451,28 +487,84 @@ class Builder:
     # channels
 
     def add_channel(self, stubs, below, top=None):
+        """Give each net of the stubs one Metal2 track, in order of its first stub from the left.
+
+        A quiet net (a high-impedance signal node) keeps an empty track on each side, so its lateral
+        coupling goes to nothing but its own stubs.
+        """
         nets = []
         for _, net, _ in sorted(stubs):
             if net not in nets:
                 nets.append(net)
+        slots = []
+        for net in nets:
+            if net in self.quiet and slots and slots[-1] is not None:
+                slots.append(None)
+            elif slots and slots[-1] in self.quiet:
+                slots.append(None)
+            slots.append(net)
         if below:
-            tracks = {net: top - 0.35 - TRACK_PITCH * i for i, net in enumerate(nets)}
+            tracks = {net: top - 0.35 - TRACK_PITCH * i for i, net in enumerate(slots) if net is not None}
             self.channels.append((stubs, tracks))
             return
         start = self.y + CHANNEL_MARGIN
-        tracks = {net: start + TRACK_PITCH * i for i, net in enumerate(nets)}
+        tracks = {net: start + TRACK_PITCH * i for i, net in enumerate(slots) if net is not None}
         self.channels.append((stubs, tracks))
-        self.y = start + TRACK_PITCH * max(len(nets) - 1, 0) + ROW_GAP
+        self.y = start + TRACK_PITCH * max(len(slots) - 1, 0) + ROW_GAP
+
+    def place_spines(self, nets):
+        """Give each net that spans channels a vertical Metal3 spine near its stubs.
+
+        The spine sits where the Metal2 tracks of the net need the least extra length, on a grid of
+        SPINE_PITCH, clear of other spines that overlap it in height and of the capacitors' via stacks.
+        """
+        spans = {}
+        for net in nets:
+            ranges = []
+            for stubs, tracks in self.channels:
+                xs = [x for x, name, _ in stubs if name == net]
+                if xs:
+                    ranges.append((min(xs), max(xs), tracks[net]))
+            spans[net] = ranges
+        taken = []
+        spine_x = {}
+        for net in sorted(nets, key=lambda n: -(max(r[2] for r in spans[n]) - min(r[2] for r in spans[n]))):
+            ranges = spans[net]
+            low = min(r[2] for r in ranges) - 0.1
+            high = max(r[2] for r in ranges) + 0.1
+            left = min(r[0] for r in ranges)
+            right = max(r[1] for r in ranges)
+
+            def extra(x):
+                return sum(max(0.0, a - x) + max(0.0, x - b) for a, b, _ in ranges)
+
+            grid = [k * SPINE_PITCH for k in range(math.floor(left / SPINE_PITCH) - 40,
+                                                   math.ceil(right / SPINE_PITCH) + 41)]
+            best = None
+            for x in sorted(grid, key=lambda x: (round(extra(x), 3), abs(x - (left + right) / 2))):
+                if any(abs(x - other) < SPINE_PITCH - 1e-6 and low < top and bottom < high
+                       for other, bottom, top in taken):
+                    continue
+                if any(abs(x - sx) < STACK_CLEARANCE and low - STACK_CLEARANCE < sy < high + STACK_CLEARANCE
+                       for sx, sy in self.stacks):
+                    continue
+                best = x
+                break
+            if best is None:
+                raise LayoutError(f"{self.name}: no room for the spine of {net}")
+            taken.append((best, low, high))
+            spine_x[net] = best
+        return spine_x
 
     def route(self):
         via = self.kit.via("Metal1", "Metal2")
+        via2 = self.kit.via("Metal2", "Metal3")
         owners = {}
         for index, (_, tracks) in enumerate(self.channels):
             for net in tracks:
                 owners.setdefault(net, []).append(index)
         spined = [net for net, where in owners.items() if len(where) > 1]
-        left_edge = -1.0
-        spine_x = {net: left_edge - SPINE_PITCH * i for i, net in enumerate(spined)}
+        spine_x = self.place_spines(spined)
 
         for stubs, tracks in self.channels:
             reach = {}
@@ -487,13 +579,14 @@ class Builder:
                 x1 = min(xs) - 0.5
                 x2 = max(xs) + 0.5
                 if net in spine_x:
-                    x1 = min(x1, spine_x[net] - 0.2)
-                    self.place(via, spine_x[net], y)
+                    x1 = min(x1, spine_x[net] - 0.3)
+                    x2 = max(x2, spine_x[net] + 0.3)
+                    self.place(via2, spine_x[net], y)
                 self.box(METAL2, x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
 
         for net, x in spine_x.items():
             ys = [tracks[net] for _, tracks in self.channels if net in tracks]
-            self.box(METAL1, x - STUB_WIDTH / 2, min(ys) - 0.1, x + STUB_WIDTH / 2, max(ys) + 0.1)
+            self.box(METAL3, x - SPINE_WIDTH / 2, min(ys) - 0.1, x + SPINE_WIDTH / 2, max(ys) + 0.1)
 
         # label every port on its first Metal2 track
         pin = self.layout.layer(*METAL2_PIN)
@@ -524,21 +617,28 @@ class Builder:
 def draw_squarer(b):
     # loop devices side by side at one orientation and one finger width, so the zero-input output sees
     # only gradient terms that the symmetric order cancels
-    b.mos_row([spread("mped")], "n", "vss", pairs=False)
+    # the pedestal and the output mirror share their drains in pairs, which halves the junctions on the input
+    # node and on the sum node that the output drives
+    b.quiet = {"in", "out"}
+    b.mos_row([spread("mped")], "n", "vss")
     b.mos_row([spread("mn3", "mn4", "mn2", "mn1")], "n", "vss", pairs=False)
-    b.mos_row([spread("mout")], "n", "vss", pairs=False)
+    b.mos_row([spread("mout")], "n", "vss")
 
 
 def draw_tanh(b):
+    # the mirror diodes' drains carry the signal at the lowest current of the path
+    b.quiet = {"dp", "dn"}
     # bias mirror in two rows, common-centroid in each, with the pair next to its loads
     b.mos_row([("centre", [("mb", (0, 2)), ("mt", (0, 2))])], "n", "vss")
     b.mos_row([("centre", [("mb", (1, 2)), ("mt", (1, 2))])], "n", "vss")
-    b.mos_row([spread("m1p", "m1n", "m3p", "m3n")], "n", "vss")
+    b.mos_row([paired("m1p", "m1n", "m3p", "m3n")], "n", "vss")
     b.mos_row([spread("pdp", "pp1", "pp2"), spread("pdn", "pn1", "pn2")], "p", "vdd")
     b.passive_row(["Rtp", "Rtn", "ctp", "ctn"])
 
 
 def draw_mixer(b):
+    # the sum nodes carry the signal at the lowest current of the path
+    b.quiet = {"sump", "sumn"}
     # x2 converter with its bias and degeneration
     b.mos_row([centre("mb", "mtp", "mtn", "mpr", "mcb")], "n", "vss")
 

@@ -135,11 +135,13 @@ The nonlinear core (torrix_tanh, torrix_squarer and torrix_mixer) is drawn by `l
 
 | Cell | Size | Extracted wiring | Row on the cell alone |
 |---|---|---|---|
-| torrix_squarer | 40.9 x 20.6 um | 52.6 fF | squarer_error on the extracted squarer, 3.02 % at fast |
-| torrix_tanh | 155.6 x 66.3 um | 471.1 fF | tanh_area, 10,317 um2 (at most 13,000) |
-| torrix_mixer | 126.3 x 137.9 um | 642.8 fF | mixer_area, 17,422 um2 (at most 21,000) |
+| torrix_squarer | 37.0 x 24.2 um | 43.0 fF | squarer_error on the extracted squarer, 3.02 % at fast |
+| torrix_tanh | 146.6 x 74.4 um | 416.9 fF | tanh_area, 10,911 um2 (at most 13,000) |
+| torrix_mixer | 97.6 x 146.0 um | 482.3 fF | mixer_area, 14,248 um2 (at most 21,000) |
 
-Input pairs are common-centroid, mirrors are interdigitated with dummies at both ends, and the squarer's loop devices are neighbours in one row, all the same way round. The planted fault `layout_open_finger` leaves one finger's drain open and is caught by LVS. The whole-circuit benches still simulate the schematics with estimated wire loads: the extracted wiring is 5 to 18 times those estimates on the key nodes, and it triples the multiplier's lag at 15.9 MHz (7.4 to 23.7 degrees from x1 at tt), so the lead networks must be retuned before the chaos bench runs on the extracted core. This is listed in `signoff/pending`.
+Input pairs are common-centroid, mirrors are interdigitated with dummies at both ends, and the squarer's loop devices are neighbours in one row, all the same way round. Each net that joins two rows runs on a Metal3 spine beside its own stubs. The quiet nets (the tanh cell's mirror nodes dp and dn, the sum nodes, the squarer's input and output) keep an empty track on each side, and neighbouring fingers share their drain on those nets. The planted fault `layout_open_finger` leaves one strip of a finger unconnected and is caught by LVS.
+
+The whole-circuit benches still simulate the schematics with estimated wire loads. On the extracted cells (`signoff sim` of the multiplier bench at tt on a scratch configuration that adds the three layout keys) the bench gives a lag at 15.9 MHz of 14.0 degrees from x1 and 9.4 from x2, against 7.4 and 3.9 on the schematic (23.7 and 15.1 on the first layout). Four attempts to retune the lead networks or the sum nodes for the extracted core did not keep the orbit chaotic at tt (design notes, Layout), so this stays listed in `signoff/pending`.
 
 ![squarer](doc/layout_squarer.png) ![tanh cell](doc/layout_tanh.png) ![mixer](doc/layout_mixer.png)
 
