@@ -123,11 +123,11 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 
 | Run | Time | Conditions |
 |---|---|---|
-| Whole `.ci/run` in a fresh clone | 28.9 min (make check 1,730 s) for commit 4ca95c1, with a copy of the shared documents beside the clone; earlier 30.4 min for b7bdf47 and 36.2 min for 8e2f31a; all three gave the same figures; within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
+| Whole `.ci/run` in a fresh clone | 28.0 min (make check 1,678 s) for commit 3814463, with a copy of the shared documents beside the clone and `make extracted-run` on one core for its first 24 min; earlier 28.9 min for 4ca95c1, 30.4 min for b7bdf47 and 36.2 min for 8e2f31a; the last run gave the same figures as the README quotes (values.csv rows and chaos-bench read-outs compared); within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | Start-up run (`make hold-start`) | 116 min, 229 processor-minutes | two runs of 158 us on two cores, with the extracted-core run on a third |
-| One 10 us whole-circuit transient at the slow corner with the extracted core | 730.5 processor-seconds (12.2 min) for 11.05 us of run A, 12.5 min for the whole `make extracted-run` | one core, beside the start-up run on two; extracted tanh cell, squarers and mixer, the rest from the schematics; at the predicted codes (trim 0, fine -17.84) the states reached a rail 4.2 us after release, with x1 at +2.33 units |
+| One 10 us whole-circuit transient at the slow corner with the extracted core | 631.4 processor-seconds for 11.05 us of run A, 24.4 min for the whole `make extracted-run` (10.8 processor-minutes) | one core, beside `.ci/run` on eight; the layout of commit 3814463, extracted tanh cell, squarers and mixer (Magic's netlist), the rest from the schematics; at the predicted codes (trim 0, fine -17.84) the states stayed off the rails for the whole 10.1 us after release with an x1 swing of 0.34 units; no twin was run, so whether that orbit is chaotic is not known. On the first layout the same run took 730.5 processor-seconds and reached a rail 4.2 us after release |
 
 ## Layout
 
