@@ -348,22 +348,21 @@ class Builder:
                 return "source"
             return None
 
-        pieces = []
+        pieces = []     # (unit indices, the diffusion a pair shares)
         index = 0
         while index < len(sequence):
             name, width, length = sequence[index]
+            share = None
             if (pairs and 0 < index < len(sequence) - 2 and index + 1 not in cuts
-                    and sequence[index + 1][1:] == (width, length)
-                    and shared(name, sequence[index + 1][0])):
-                pieces.append([index, index + 1])
-            else:
-                pieces.append([index])
-            index += len(pieces[-1])
+                    and sequence[index + 1][1:] == (width, length)):
+                share = shared(name, sequence[index + 1][0])
+            pieces.append(([index, index + 1], share) if share else ([index], None))
+            index += len(pieces[-1][0])
 
         # place units
         tap()
         dummy_gates = []
-        for piece in pieces:
+        for piece, share in pieces:
             if piece[0] in cuts:
                 tap()
             _, width, length = sequence[piece[0]]
@@ -375,7 +374,7 @@ class Builder:
                     for i in piece]
             if len(piece) == 1:
                 strips = [nets[0][2], nets[0][0]]
-            elif shared(sequence[piece[0]][0], sequence[piece[1]][0]) == "drain":
+            elif share == "drain":
                 strips = [nets[0][2], nets[0][0], nets[1][2]]
             else:
                 strips = [nets[0][0], nets[0][2], nets[1][0]]
@@ -498,9 +497,7 @@ class Builder:
                 nets.append(net)
         slots = []
         for net in nets:
-            if net in self.quiet and slots and slots[-1] is not None:
-                slots.append(None)
-            elif slots and slots[-1] in self.quiet:
+            if slots and (net in self.quiet or slots[-1] in self.quiet):
                 slots.append(None)
             slots.append(net)
         if below:
