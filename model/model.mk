@@ -2,7 +2,7 @@
 
 MODEL_DIR   ?= build/model
 MODEL_BIN   := $(MODEL_DIR)/Vtorrix_model
-MODEL_SRCS  := model/torrix_model.sv rtl/torrix_logic.sv rtl/torrix_hold.sv
+MODEL_SRCS  := model/torrix_model.sv rtl/torrix_logic.sv rtl/torrix_hold.sv rtl/torrix_shiftxor.sv
 VERILATOR   ?= verilator
 MODEL_JOBS  ?= 2
 
@@ -17,7 +17,7 @@ $(MODEL_BIN): $(MODEL_SRCS)
 # d_cosim library of the logic
 LOGIC_DIR  ?= build/logic
 LOGIC_LIB  := $(LOGIC_DIR)/torrix_logic.so
-LOGIC_SRCS := rtl/torrix_hold.sv rtl/torrix_logic.sv
+LOGIC_SRCS := rtl/torrix_hold.sv rtl/torrix_shiftxor.sv rtl/torrix_logic.sv
 
 .PHONY: logic_cosim
 logic_cosim: $(LOGIC_LIB)

@@ -52,10 +52,10 @@ module torrix_model;
     logic [7:0] code;
     logic [5:0] trim;
     logic sign, trim_sign, preset, preset4, valid, trim_phase;
-    logic [28:0] din;
-    logic [19:0] dout;
+    logic [33:0] din;
+    logic [23:0] dout;
 
-    assign din = {bypass_trim_sign != 0, 6'(bypass_trim), q4, 8'(bypass_frac), 8'(bypass_code),
+    assign din = {2'd2, q3, q2, q1, bypass_trim_sign != 0, 6'(bypass_trim), q4, 8'(bypass_frac), 8'(bypass_code),
                   bypass_sign != 0, bypass != 0 || hold == 0, q5, rst_n, clk};
     assign code       = dout[7:0];
     assign sign       = dout[8];

@@ -1,7 +1,7 @@
 // Torrix logic wrapper
 module torrix_logic (
-    input  logic [28:0] din,
-    output logic [19:0] dout
+    input  logic [33:0] din,
+    output logic [23:0] dout
 );
 
     torrix_hold u_hold (
@@ -23,6 +23,14 @@ module torrix_logic (
         .trim_sign       (dout[17]),
         .preset4         (dout[18]),
         .trim_phase      (dout[19])
+    );
+
+    torrix_shiftxor u_shiftxor (
+        .clk  (din[0]),
+        .rst_n(din[1]),
+        .m_sel(din[33:32]),
+        .raw  ({din[21], din[31:29]}),
+        .white(dout[23:20])
     );
 
 endmodule

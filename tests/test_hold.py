@@ -8,16 +8,17 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # torrix_logic vectors, bit by bit from bit 0
 INPUTS = (["clk", "rstn", "q5", "byp", "bsg"] + [f"bc{i}" for i in range(8)]
-          + [f"bf{i}" for i in range(8)] + ["q4"] + [f"bt{i}" for i in range(6)] + ["bts"])
+          + [f"bf{i}" for i in range(8)] + ["q4"] + [f"bt{i}" for i in range(6)] + ["bts"]
+          + ["q1", "q2", "q3", "ms0", "ms1"])
 OUTPUTS = ([f"c{i}" for i in range(8)] + ["sgn", "pre", "val"] + [f"t{i}" for i in range(6)]
-           + ["tsg", "pre4", "tph"])
+           + ["tsg", "pre4", "tph"] + [f"w{i}" for i in range(4)])
 
 
 def test_hold_sequences(tmp_path):
     print("compiling the hold bench")
     binary = tmp_path / "hold_tb"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), "tests/cases/hold_tb.sv",
-                    "rtl/torrix_logic.sv", "rtl/torrix_hold.sv"], cwd=ROOT, check=True)
+                    "rtl/torrix_logic.sv", "rtl/torrix_hold.sv", "rtl/torrix_shiftxor.sv"], cwd=ROOT, check=True)
     print("running the hold bench")
     done = subprocess.run(["vvp", "-n", str(binary)], cwd=ROOT, capture_output=True, text=True,
                           check=True, timeout=120)
@@ -31,7 +32,7 @@ def test_hold_sequences(tmp_path):
 def smoke_deck(library):
     """Deck that runs torrix_logic with bypass codes +5 and trim +3 and no exceedances."""
     levels = {name: "lo" for name in INPUTS}
-    levels.update(clk="clka", rstn="rstna", byp="hi", bsg="hi", bc0="hi", bc2="hi", bt0="hi", bt1="hi", bts="hi")
+    levels.update(clk="clka", rstn="rstna", byp="hi", bsg="hi", bc0="hi", bc2="hi", bt0="hi", bt1="hi", bts="hi", ms1="hi")
     bits = lambda prefix, names: " ".join(f"{prefix}{name}" for name in names)
     measures = [f"meas tran m_{name} avg v({name}) from=5u to=6u" for name in OUTPUTS]
     return f"""Torrix logic through d_cosim, smoke test

@@ -17,14 +17,14 @@ module hold_tb;
     logic [7:0] bypass_frac = 8'd0;
     logic bypass_trim_sign = 1'b1;
     logic [5:0] bypass_trim = 6'd0;
-    logic [28:0] din;
-    logic [19:0] dout;
+    logic [33:0] din;
+    logic [23:0] dout;
     logic [7:0] code;
     logic [5:0] trim;
     logic sign, preset, valid, trim_sign, preset4, trim_phase;
     int failures = 0;
 
-    assign din = {bypass_trim_sign, bypass_trim, q4, bypass_frac, bypass_code, bypass_sign, bypass,
+    assign din = {2'b10, 3'b000, bypass_trim_sign, bypass_trim, q4, bypass_frac, bypass_code, bypass_sign, bypass,
                   q5, rst_n, clk};
     assign code       = dout[7:0];
     assign sign       = dout[8];
