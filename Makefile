@@ -10,9 +10,9 @@ RUN_TT  := build/signoff/torrix.sim.chaos/spec/chaos/tt
 include model/model.mk
 
 PACKAGES := numpy scipy matplotlib pytest
-TOOLS    := ngspice verilator iverilog $(SIGNOFF)
+TOOLS    := ngspice verilator iverilog yosys openroad $(SIGNOFF)
 
-.PHONY: all deps logic layout pictures sim hold-start extracted-run test signoff check clean
+.PHONY: all deps logic layout pictures sim hold-start extracted-run curves logic-bench reset-test flow test signoff check clean
 
 # simulate the whole circuit at typical, then keep its bits and a plot of x1
 all: sim
@@ -36,6 +36,10 @@ layout: deps
 pictures: layout
 	$(LAYOUT_PYTHON) layout/nonlinear_core.py build/layout --pictures doc
 
+# draw the datasheet curves from the last sign-off run; the spectrum needs the agree bench's run
+curves: deps
+	$(PYTHON) measure/datasheet_plots.py doc --spec build/signoff/torrix/spec
+
 logic: deps logic_cosim
 
 sim: logic layout
@@ -51,6 +55,17 @@ EXTRACTED_CORNER ?= slow
 extracted-run: logic layout
 	$(SIGNOFF) extract $(CORE)
 	$(PYTHON) benches/extracted_run.py $(EXTRACTED_CORNER)
+
+# the logic's own benches, as the sign-off runs them
+logic-bench: deps model
+	$(PYTHON) benches/logic.py
+
+reset-test: deps
+	$(PYTHON) benches/reset.py
+
+# the logic through the kit's stock OpenROAD flow into build/flow/
+flow: deps
+	$(PYTHON) benches/flow.py
 
 test: deps logic model
 	$(PYTHON) -m pytest -q tests

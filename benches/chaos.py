@@ -155,7 +155,7 @@ Rrstn rstns rstn 1k
 {bypass}
 
 * hold logic through d_cosim
-Ain [clk rstn q5 {bypass_nodes} q4 {trim_nodes} q1 q2 q3 msel0 msel1] [d_clk d_rstn d_q5 {bypass_digital} d_q4 {trim_digital} d_q1 d_q2 d_q3 d_msel0 d_msel1] to_bits
+Ain [clk rstn q5 {bypass_nodes} q4 {trim_nodes} 0 0 0 0 vdd] [d_clk d_rstn d_q5 {bypass_digital} d_q4 {trim_digital} d_q1 d_q2 d_q3 d_msel0 d_msel1] to_bits
 .model to_bits adc_bridge in_low={half} in_high={half}
 Alogic [{din}] [{dout}] hold_logic
 .model hold_logic d_cosim simulation="{logic}"
@@ -211,13 +211,11 @@ Vclk clks 0 pulse(0 {vdd} {clock_delay}n 100p 100p {clock_high}n {clock}n)
 Rclk clks clk 100
 Vrstn rstns 0 pwl(0 0 {logic_reset}u 0 {logic_reset_edge}u {vdd})
 Rrstn rstns rstn 1k
+Vdd vdd 0 {vdd}
 Vq5 q5 0 0
 Vq4 q4 0 0
-Vq1 q1 0 0
-Vq2 q2 0 0
-Vq3 q3 0 0
 {bypass}
-Ain [clk rstn q5 {bypass_nodes} q4 {trim_nodes} q1 q2 q3 msel0 msel1] [d_clk d_rstn d_q5 {bypass_digital} d_q4 {trim_digital} d_q1 d_q2 d_q3 d_msel0 d_msel1] to_bits
+Ain [clk rstn q5 {bypass_nodes} q4 {trim_nodes} 0 0 0 0 vdd] [d_clk d_rstn d_q5 {bypass_digital} d_q4 {trim_digital} d_q1 d_q2 d_q3 d_msel0 d_msel1] to_bits
 .model to_bits adc_bridge in_low={half} in_high={half}
 Alogic [{din}] [{dout}] hold_logic
 .model hold_logic d_cosim simulation="{logic}"
@@ -239,8 +237,7 @@ LOGIC_OUTPUTS = ([(f"d_c{n}", f"l{n}", f"code{n}") for n in range(8)]
                  + [("d_sign", "lsign", "sign"), ("d_preset", "lpreset", "rst"), ("d_valid", "lvalid", None)]
                  + [(f"d_t{n}", f"lt{n}", f"trim{n}") for n in range(6)]
                  + [("d_tsign", "ltsign", "trim_sign"), ("d_preset4", "lpreset4", "rst4"),
-                    ("d_tphase", "ltphase", None)]
-                 + [(f"d_w{n}", f"lw{n}", None) for n in range(4)])
+                    ("d_tphase", "ltphase", None)])
 
 
 class BenchError(Exception):
@@ -453,9 +450,6 @@ def bypass(trim, code, vdd, enable=True):
     trim_bits = [(trim_magnitude >> n) & 1 for n in range(6)] + [trim_sign]
     trim_names = [f"bt{n}" for n in range(6)] + ["btsign"]
     lines = [f"V{name} {name} 0 {vdd if bit else 0}" for name, bit in zip(names + trim_names, bits + trim_bits)]
-
-    # post-processor pins at m = 8
-    lines += ["Vmsel0 msel0 0 0", f"Vmsel1 msel1 0 {vdd}"]
     return "\n".join(lines), names, trim_names
 
 
@@ -476,7 +470,10 @@ def settings(env, trim, code, enable=True):
     din = ["d_clk", "d_rstn", "d_q5"] + [f"d_{name}" for name in bypass_names] + ["d_q4"]
     din += [f"d_{name}" for name in trim_names]
     din += ["d_q1", "d_q2", "d_q3", "d_msel0", "d_msel1"]
-    dout = [digital for digital, _, _ in LOGIC_OUTPUTS]
+    # The post-processor's stream inputs are tied low and its outputs left unbridged, because the stream
+    # decisions would add event times, and so another time-step sequence, to every run. It drives nothing
+    # analog, and the logic bench checks it on the model's streams.
+    dout = [digital for digital, _, _ in LOGIC_OUTPUTS] + [f"d_w{n}" for n in range(4)]
     wires = [f"R{volts} {volts} {pin} 1k" for _, volts, pin in LOGIC_OUTPUTS if pin]
 
     # d_cosim takes its vectors from the top bit down
@@ -487,7 +484,7 @@ def settings(env, trim, code, enable=True):
                 bypass_nodes=" ".join(bypass_names), bypass_digital=" ".join(f"d_{n}" for n in bypass_names),
                 trim_nodes=" ".join(trim_names), trim_digital=" ".join(f"d_{n}" for n in trim_names),
                 din=" ".join(reversed(din)), dout=" ".join(reversed(dout)), logic=LOGIC,
-                dout_list=" ".join(dout), volts_list=" ".join(volts for _, volts, _ in LOGIC_OUTPUTS),
+                dout_list=" ".join(digital for digital, _, _ in LOGIC_OUTPUTS), volts_list=" ".join(volts for _, volts, _ in LOGIC_OUTPUTS),
                 logic_wires="\n".join(wires), kick_width=KICK_NS, stop=LOGIC_RESET_US + 6, dut=DUT,
                 # no escape stop unless run_decks asks for one
                 escape_source="", escape_stop="")

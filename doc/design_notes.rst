@@ -214,3 +214,18 @@ Lead networks could not be retuned for the extracted core
 
 Merged fingers simulated a different core
    Magic writes each finger as a device, so the extracted core has 478 transistors against 95 in the schematics, and run A of the chaos bench at tt took 905 and 714 processor-seconds in attempts (2) and (4) against 431 on the schematics; by estimate the whole sign-off on the extracted core would take about twice the present 29 minutes. Merging parallel fingers into one device with ng fingers halved run A (413 s), but the kit's PSP model gives a ten-finger device 19 % less drain capacitance with ng = 10 than as ten devices (30.97 against 38.15 fF at 100 MHz), so the merged core lagged 1.3 degrees less from x1, held a different band of codes (-33 to +8) and its run reached a rail. Merging with m = 10 matched ten devices on one transistor but gave the tanh cell 3 degrees more lag than its separate fingers. Neither was kept.
+
+Model and logic
+---------------
+
+The model never reached valid on the measured coefficients
+   On the coefficients that the block benches measure (model bench, schematic blocks), the hold's own search never asserted valid within 40,000 samples at tt, slow or fast. The multiplier's lag from x1 (7.45 degrees at 15.9 MHz at tt), carried as a pure delay, is enough alone. In model runs of 2,000 samples from the preset on the tt coefficients, with the codes held at zero and no noise, every K from -0.006 to +0.028 escaped within 16 samples, a lag of 3 degrees left a bounded band from K = -0.001 to 0, and no lag a band from -0.002 to at least +0.0005. The circuit at tt holds a chaotic orbit with the same lag, so a delay does not describe the lead-compensated tanh path, whose gain at 15.9 MHz is 1.27 times its low-frequency gain. This stays listed in signoff/pending until the model carries the measured response of that path rather than its phase alone.
+
+Multiplier output noise against the chaotic window
+   The .noise runs of the model bench give the multiplier an output current noise of 55 pA/sqrt(Hz) at 15.9 MHz at tt, 25 times the input-referred noise of an integrator (30 nV/sqrt(Hz) at 80 uS), because the sum-node noise of five squarers reaches x4 through the output gain of 8. Referred to the model this is 0.042 units a sample on x4 against 0.0018 on x1, and noise on the x4 rate moves Q directly. With that noise alone the model's hold never asserted valid. The noise in the architecture's window table was 0.0008 units a sample. A gain plan with less output gain, which the extracted core also asks for, would lower it in proportion; ngspice transients carry no noise, so the transistor benches cannot show this.
+
+Logic bench on the ideal model escaped
+   The logic bench first ran the model on its defaults, which are the ideal equations without leak, and the orbit escaped after 19 valid samples, so the post-processor saw only ones. The bench now runs the model with the designed leak of 0.012 and a noise of 0.0008 units a sample, which gives 18,000 valid samples of the hold's own search.
+
+Clock tree timed without parasitics
+   The tree builder names its buffers and nets after the clock port din[0], and the final read_spef could not find those names, so the whole clock tree was timed without parasitics (432 warnings). The post-CTS hook now renames them, and the flow bench fails when any SPEF name is not found.

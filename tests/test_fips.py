@@ -93,3 +93,50 @@ def test_reads_selected_stream(tmp_path):
     path.write_text("".join(f"1{b}00\n" for b in bits))
     assert np.array_equal(fips.read_bits(path, stream=1), bits)
     assert fips.read_bits(path, stream=0).sum() == fips.BLOCK
+
+
+def test_monobit_known_count():
+    print("monobit of one one in three")
+    bits = np.resize([1, 0, 0], fips.BLOCK)
+    assert fips.monobit(bits) == 6667
+    assert not fips.judge(bits)["pass"]
+
+
+def test_runs_known_answer():
+    print("runs of a pattern of one and two")
+    # ones in runs of 1 and zeros in runs of 2, ending on a single zero: 6667 and 6666 runs
+    bits = np.resize([1, 0, 0], fips.BLOCK)
+    table = fips.runs(bits)
+    assert table[1] == {1: 6667, 2: 0, 3: 0, 4: 0, 5: 0, 6: 0}
+    assert table[0] == {1: 1, 2: 6666, 3: 0, 4: 0, 5: 0, 6: 0}
+    assert fips.runs_misses(bits) == 12
+    assert fips.long_run(bits) == 2
+
+
+def test_runs_at_expected_counts_pass():
+    print("runs at their expected counts")
+    # each value: 2500, 1250, 625, 312 and 156 runs of 1 to 5, and 157 of 6 or more, 10,000 bits
+    lengths = [1] * 2500 + [2] * 1250 + [3] * 625 + [4] * 312 + [5] * 156 + [7] * 155 + [6] * 2
+    rng = np.random.default_rng(11)
+    ones = rng.permutation(lengths)
+    zeros = rng.permutation(lengths)
+    bits = np.concatenate([np.full(n, value) for pair in zip(ones, zeros) for n, value in zip(pair, (1, 0))])
+    assert bits.size == fips.BLOCK
+    table = fips.runs(bits)
+    for value in (0, 1):
+        assert table[value] == {1: 2500, 2: 1250, 3: 625, 4: 312, 5: 156, 6: 157}
+    assert fips.runs_misses(bits) == 0
+    assert fips.long_run(bits) == 7
+    assert fips.monobit(bits) == 10000
+
+
+def test_long_run_limit():
+    print("runs of 33 and 34 ones in an alternating block")
+    bits = np.arange(fips.BLOCK) % 2
+    bits[99] = 0
+    bits[100:134] = 1
+    assert fips.long_run(bits) == 34
+    assert fips.judge(bits)["long_run"] >= fips.LONG_RUN
+    bits[133] = 0
+    assert fips.long_run(bits) == 33
+    assert fips.judge(bits)["long_run"] < fips.LONG_RUN

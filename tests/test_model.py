@@ -1,5 +1,7 @@
 """Real-number model of the oscillator and its amplitude hold, run under Verilator."""
 
+import importlib.util
+import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,7 +10,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BINARY = ROOT / "build" / "model" / "Vtorrix_model"
+MODEL_DIR = ROOT / os.environ.get("MODEL_DIR", "build/model")
+BINARY = MODEL_DIR / "Vtorrix_model"
 BAND = (-0.131, -0.105)
 PRESET = (0.116, -0.038, -0.144, 0.011)
 KICK = 0.0025          # 1 mV on x1 at V_u = 0.4 V
@@ -26,7 +29,7 @@ COLUMNS = ("sample", "x1", "x2", "x3", "x4", "q", "sign", "code", "preset", "val
 @pytest.fixture(scope="module", autouse=True)
 def model_binary():
     print("building the model")
-    subprocess.run(["make", "-f", "model/model.mk", "model"], cwd=ROOT, check=True,
+    subprocess.run(["make", "-f", "model/model.mk", "model", f"MODEL_DIR={MODEL_DIR}"], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
     assert BINARY.exists()
 
@@ -48,9 +51,34 @@ def run(tmp_path, name, **settings):
     return {column: data[:, i] for i, column in enumerate(COLUMNS)}, figures
 
 
-def jacobian(x1):
-    done = subprocess.run([str(BINARY), f"+jacobian={x1}", "+trace=/dev/null", "+bits=/dev/null"],
-                          capture_output=True, text=True, check=True)
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ideal coefficients, written through the same file as the model bench's
+IDEAL = {"a1": 1.0, "a2": 0.52, "b1": 2.0, "b2": 2.5, "b3": 0.55,
+         **{f"rate{n}": 1.0 for n in range(1, 5)}, **{f"eps{n}": 0.0 for n in range(1, 5)},
+         **{f"phase{n}": 0.0 for n in range(1, 5)}, **{f"noise{n}": 0.0 for n in range(1, 5)},
+         "phase_x1": 0.0, "phase_x2": 0.0, "zero_out": 0.0, "lsb": LSB, "trim_lsb": TRIM_LSB,
+         "x_th": 0.45, "x1_ref": 0.07, "x2_ref": -0.03, "x3_ref": 0.0, "x4_ref": 0.045, "p1": PRESET[0]}
+
+
+@pytest.fixture(scope="module")
+def ideal_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("coefficients") / "ideal.coefficients"
+    load_bench().write_coefficients(IDEAL, path)
+    print(f"ideal coefficients in {path}")
+    return path
+
+
+def jacobian(x1, coefficients=None):
+    args = [str(BINARY), f"+jacobian={x1}", "+trace=/dev/null", "+bits=/dev/null"]
+    if coefficients is not None:
+        args.append(f"+coefficients={coefficients}")
+    done = subprocess.run(args, capture_output=True, text=True, check=True)
     matrix = np.zeros((4, 4))
     count = 0
     for line in done.stdout.splitlines():
@@ -93,10 +121,10 @@ def first_valid(trace):
     return int(trace["sample"][hits[0]])
 
 
-# eigenvalues of the ideal coefficients
-def test_eigenvalues_at_origin():
+# eigenvalues of the ideal coefficients, read from a coefficient file
+def test_eigenvalues_at_origin(ideal_file):
     print("eigenvalues at x1 = 0")
-    values = np.linalg.eigvals(jacobian(0.0))
+    values = np.linalg.eigvals(jacobian(0.0, ideal_file))
     values = values[np.abs(values) > 1e-6]
     expected = [-0.8104, 0.1452 + 1.1019j, 0.1452 - 1.1019j]
     for target in expected:
@@ -104,9 +132,9 @@ def test_eigenvalues_at_origin():
         assert abs(nearest - target) <= 0.01 * abs(target), (nearest, target)
 
 
-def test_line_stable_at_0_2():
+def test_line_stable_at_0_2(ideal_file):
     print("eigenvalues at x1 = 0.2")
-    values = np.linalg.eigvals(jacobian(0.2))
+    values = np.linalg.eigvals(jacobian(0.2, ideal_file))
     values = values[np.abs(values) > 1e-6]
     assert len(values) == 3
     assert (values.real < 0).all(), values
@@ -114,10 +142,10 @@ def test_line_stable_at_0_2():
 
 # preset and twin on the ideal plant
 @pytest.mark.parametrize("p1", [PRESET[0], TWIN_X1])
-def test_preset_reaches_chaos(tmp_path, p1):
+def test_preset_reaches_chaos(tmp_path, ideal_file, p1):
     print(f"preset x1 = {p1}")
-    base, _ = run(tmp_path, "base", hold=0, samples=1200, p1=p1)
-    twin, _ = run(tmp_path, "twin", hold=0, samples=1200, p1=p1 + 1e-6)
+    base, _ = run(tmp_path, "base", coefficients=ideal_file, hold=0, samples=1200, p1=p1)
+    twin, _ = run(tmp_path, "twin", coefficients=ideal_file, hold=0, samples=1200, p1=p1 + 1e-6)
     assert np.abs(base["x1"]).max() < 1.0
     assert np.ptp(base["q"][30:]) < 1e-4
     assert BAND[0] <= base["q"][30] <= BAND[1]

@@ -107,7 +107,7 @@ The slow corner itself is the slow and cold crossing. The passive crossings give
 
 ## Using the repository
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command. `make` and `make check` install the Python packages they import when they are missing, and stop at once with a message that names any missing tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and `SIGNOFF FAIL` that something else failed.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, a Python with the klayout module in `$PYTHON_EXE`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's sign-off command. `make` and `make check` install the Python packages they import when they are missing, and stop at once with a message that names any missing tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and `SIGNOFF FAIL` that something else failed.
 
 | Command | What it does |
 |---|---|
@@ -116,6 +116,8 @@ You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator, Icarus
 | `make hold-start` | Runs the hold's own search from rst on transistors at tt, then a kicked twin 150 us after the logic reset; `--read` prints the figures again from the stored runs (outside CI) |
 | `make extracted-run` | Extracts the drawn tanh cell, squarers and mixer with `signoff extract`, then runs the whole circuit for 10 us after release at the slow corner (`EXTRACTED_CORNER=tt` or `fast` for the others) with those netlists in place of their schematics, at the codes that the operating-point reading predicts; prints the run's processor time (outside CI) |
 | `make layout`, `make pictures` | Draws the nonlinear core into `build/layout/`, and redraws the layout pictures in `doc/` |
+| `make curves` | Redraws the datasheet's curves in `doc/` from the last sign-off run in `build/signoff/torrix/spec/` |
+| `make logic-bench`, `make reset-test`, `make flow` | Runs the logic bench, the Icarus reset test, or the logic through the kit's stock OpenROAD flow (into `build/flow/`), as the sign-off runs them |
 
 While you work on one block, run its bench alone, for example `signoff sim signoff/torrix.toml integrator --corner slow --samples 0`.
 
@@ -154,9 +156,10 @@ The bench fits a replica tanh cell at the corner and derives every preset and co
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block. Leaves: torrix_bias, torrix_integrator, torrix_gm, torrix_tanh, torrix_squarer, torrix_mixer, torrix_trim_dac, torrix_comparator, torrix_comparator_hold, torrix_hold_dac. Parents with instances only: torrix_multiplier, torrix_core, torrix |
-| `benches/` | ngspice decks of the sign-off benches, the chaos bench script, and the two whole-circuit runs outside the sign-off (start-up, extracted core) with their shared set-up |
+| `benches/` | ngspice decks of the sign-off benches, the chaos, model, agreement, logic, reset and flow bench scripts with their testbenches, and the two whole-circuit runs outside the sign-off (start-up, extracted core) with their shared set-up |
 | `layout/` | The layout script of the nonlinear core |
-| `rtl/` | torrix_hold (amplitude-hold controller) and torrix_logic (the logic behind one input and one output vector for d_cosim) |
+| `rtl/` | torrix_hold (amplitude-hold controller), torrix_shiftxor (post-processor) and torrix_logic (both behind one input and one output vector for d_cosim) |
+| `flow/` | Configuration, constraints and hooks of the stock OpenROAD flow for the logic |
 | `model/` | Real-number model of the oscillator, running the same logic under Verilator |
 | `measure/` | Measurement scripts of the benches (chaos figures, tanh and multiplier fits, FIPS 140-1 tests) |
 | `signoff/` | Sign-off configurations, the copy of the locked limits, and the pending list |
