@@ -186,6 +186,9 @@ Start-up run escaped after 40 us of tracking
 Stream 1 held 86 ones in 100 bits
    The stream references sat at zero for every state. The ideal chaotic orbit spends 63 % of its time at x1 > 0, and the circuit's orbit 86 % of the first 100 samples, so stream 1 missed the 20 to 80 window. The references now sit at the medians of the ideal orbit from the model (x1 = 0.07, x2 = -0.03, x3 = 0, x4 = 0.045), and stream 1 holds 58 ones.
 
+ngspice crashed on the widened logic vectors
+   With the post-processor's outputs added to the logic's output vector, the chaos bench gave the bridge to analog 24 digital inputs and 20 analog outputs, and ngspice stopped with a segmentation fault before it printed anything. The bridge now lists only the outputs that drive the circuit, and the post-processor's stream inputs are tied low in the transistor benches, so their runs keep the event times of the circuit alone.
+
 Layout
 ------
 

@@ -43,7 +43,7 @@ The reset switches carry each transconductor's output current while the states a
 
 ## Results
 
-Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt come from `signoff sim signoff/torrix.toml chaos --corner tt --samples 0` on the committed circuit; the block figures, and the same chaos-bench figures again, come from the whole sign-off run of `.ci/run` in a fresh clone of the committed circuit (`build/signoff/torrix/spec/table.md` and `values.csv`), except where a line names another run.
+Figures are schematic simulations in ngspice 45 unless the line names the model or the RTL. ngspice transients carry no device noise, so the transistor runs are noiseless; the model's state noise is an estimate from .noise runs of an integrator and the multiplier. The chaos-bench figures at tt come from `signoff sim signoff/torrix.toml chaos --corner tt --samples 0` on the committed circuit; the block figures, and the same chaos-bench figures again, come from the whole sign-off run of `.ci/run` in a fresh clone of the committed circuit (`build/signoff/torrix/spec/table.md` and `values.csv`), except where a line names another run.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
@@ -71,6 +71,11 @@ Figures are schematic simulations in ngspice 45. The chaos-bench figures at tt c
 | Stream comparator offset sigma (comparator_offset) | 3.97 mV | at most 8 mV | schematic, sign-off run, 30 samples |
 | Hold comparator offset sigma (cmp5_offset) | 2.95 mV, not met | at most 2 mV | schematic, comparator_hold bench, 30 samples at tt |
 | Model eigenvalues and hold tests | met, 2 listed misses | | model, tests/test_model.py |
+| Model bits at m = 8 (model_monobit, model_poker) | no bits at tt, slow or fast, not met: on the coefficients measured by the block runs the hold never asserts valid within 40,000 samples (design notes, Model and logic) | 9,655 to 10,345; 1.03 to 57.4 | model on schematic block coefficients, model bench, sign-off run |
+| Model against transistors (model_agreement) | no figure, not met, for the same reason | at most 15 % | model bench and chaos bench functions, agree bench at tt, sign-off run |
+| Logic bench (logic_bench) | 0 failures in 51,118 checks | 0 | RTL in Icarus on 18,777 model samples, sign-off run |
+| Reset test (logic_reset) | 0 unknown outputs in 824 checks | 0 | RTL in Icarus, sign-off run |
+| Stock OpenROAD flow of the logic (flow rows) | 0 violations; setup slack 58.76 ns at slow and 59.50 at fast; hold slack 0.252 ns at slow and 0.105 at fast, 5 % derate | 0, at least 0 | ihp-sg13g2 platform, flow bench, sign-off run |
 | Start-up on transistors, tt: time to valid and codes | valid 110.9 us after the logic reset, at trim 0 and fine -77 LSB; the orbit then stayed off the rails for 40.0 us (x1 swing 175 mV for 30 us, 252 mV in the last 8), and reached a rail at 151.07 us, 0.87 us after the kick, so its 10 us of chaos is not shown | | schematic, `make hold-start` (`benches/hold_start.py --read` prints the figures again from its runs) |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
@@ -128,6 +133,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 | Whole `.ci/run` in a fresh clone | 30.2 min (make check 1,808 s) for commit 3289116, with a copy of the shared documents beside the clone; earlier 28.0 min for 3814463 (with `make extracted-run` on one core for its first 24 min), 28.9 min for 4ca95c1, 30.4 min for b7bdf47 and 36.2 min for 8e2f31a; the last run gave the same figures as the README quotes (values.csv rows and chaos-bench read-outs compared); within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
+| Agree bench at tt with its transistor runs | 2,333 processor-seconds for the search and two attempts of runs A and C (509 s search, 786 s and 1,038 s), about 27 processor-minutes when the first code passes | `signoff sim` of the agree bench on a scratch configuration whose model ran at the designed leak of 0.012, because on the block coefficients the model gives no bits and the bench skips its transistor runs (82 s in the sign-off run); once the model holds, the whole `.ci/run` grows by about that much |
 | Start-up run (`make hold-start`) | 116 min, 229 processor-minutes | two runs of 158 us on two cores, with the extracted-core run on a third |
 | One 10 us whole-circuit transient at the slow corner with the extracted core | 631.4 processor-seconds for 11.05 us of run A, 24.4 min for the whole `make extracted-run` (10.8 processor-minutes) | one core, beside `.ci/run` on eight; the layout of commit 3814463, extracted tanh cell, squarers and mixer (Magic's netlist), the rest from the schematics; at the predicted codes (trim 0, fine -17.84) the states stayed off the rails for the whole 10.1 us after release with an x1 swing of 0.34 units; no twin was run, so whether that orbit is chaotic is not known. On the first layout the same run took 730.5 processor-seconds and reached a rail 4.2 us after release |
 
@@ -161,7 +167,7 @@ The bench fits a replica tanh cell at the corner and derives every preset and co
 | `rtl/` | torrix_hold (amplitude-hold controller), torrix_shiftxor (post-processor) and torrix_logic (both behind one input and one output vector for d_cosim) |
 | `flow/` | Configuration, constraints and hooks of the stock OpenROAD flow for the logic |
 | `model/` | Real-number model of the oscillator, running the same logic under Verilator |
-| `measure/` | Measurement scripts of the benches (chaos figures, tanh and multiplier fits, FIPS 140-1 tests) |
+| `measure/` | Measurement scripts of the benches (chaos figures, tanh and multiplier fits, FIPS 140-1 tests, spectra) and the datasheet's curves |
 | `signoff/` | Sign-off configurations, the copy of the locked limits, and the pending list |
 | `tests/` | The project's own tests, their cases and the planted faults |
-| `doc/` | Design review, design notes and pictures |
+| `doc/` | Datasheet, design review, design notes and pictures |
