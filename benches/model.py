@@ -378,4 +378,7 @@ def main():
 
 
 if __name__ == "__main__":
+    # Run below the whole-circuit benches, whose longest run sets the sign-off's time; this one
+    # then fills the cores that they leave idle.
+    os.nice(10)
     sys.exit(main())

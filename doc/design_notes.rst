@@ -189,6 +189,9 @@ Stream 1 held 86 ones in 100 bits
 ngspice crashed on the widened logic vectors
    With the post-processor's outputs added to the logic's output vector, the chaos bench gave the bridge to analog 24 digital inputs and 20 analog outputs, and ngspice stopped with a segmentation fault before it printed anything. The bridge now lists only the outputs that drive the circuit, and the post-processor's stream inputs are tied low in the transistor benches, so their runs keep the event times of the circuit alone.
 
+Sign-off at its time limit
+   With the model, agreement, logic and flow benches added, two runs of .ci/run on the same benches took 36.4 and 40.0 minutes, against 40 for all of CI. The chaos bench at fast ended last both times, after every other bench had finished and left cores idle for about 5.5 minutes, because at the start about forty ngspice runs shared the eight cores. The new benches now run at a lower priority, so their work moves into that idle time.
+
 Layout
 ------
 
