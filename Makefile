@@ -36,9 +36,10 @@ layout: deps
 pictures: layout
 	$(LAYOUT_PYTHON) layout/nonlinear_core.py build/layout --pictures doc
 
-# draw the datasheet curves from the last sign-off run; the spectrum needs the agree bench's run
+# draw the datasheet curves from the last sign-off run; add spectrum to CURVES once the agree bench prints its figure
+CURVES ?= x1 squarer tanh
 curves: deps
-	$(PYTHON) measure/datasheet_plots.py doc --spec build/signoff/torrix/spec
+	$(PYTHON) measure/datasheet_plots.py doc --spec build/signoff/torrix/spec --curves $(CURVES)
 
 logic: deps logic_cosim
 
