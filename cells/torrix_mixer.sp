@@ -18,18 +18,18 @@ Xpr4 ref4 pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u 
 * replica squarer at zero input
 Xprr rref pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ I0/2 for the replica
 Xpri rin pref vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9 as=3.4p ad=3.4p ps=23.4u pd=23.4u $ 2.25 I0, exactly its pedestal
-Xpro rout rout vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u $ diode, 2 s(0)
+Xpro rout rout vdd vdd sg13_lv_pmos w=6u l=1u ng=12 as=1.19p ad=1.02p ps=11.76u pd=10.08u $ diode, 2 s(0), 12 units for the 19/12 pedestal ratio
 
 * trim DAC reference
-Xptr itrim pref vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of pref, 0.8 uA into the trim DAC diode with its drain at 0.46 V
+Xptr itrim pref vdd vdd sg13_lv_pmos w=1.05u l=0.5u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u $ 0.82 uA into the trim DAC diode, a reach of 0.85 units at tt for the spread of the cascoded squarers
 
-* sum-node pedestals, 3.25 s(0)
-* Each sum node carries 2 (s(a) + s(-a)) = 4 s(0) + a^2/(4 I0). The pedestal copies 1.625 times the replica
-* output, which tracks the squarers over corners and leaves delta (3.4 uA at 27 C) as the class-AB standing current.
-* delta also absorbs any shortfall of the tanh and V-I currents against the squarer pedestals, which is why it
-* falls to about 0.2 uA at the slow corner.
-Xpbp sump rout vdd vdd sg13_lv_pmos w=6.5u l=1u ng=13 as=1.19p ad=1.19p ps=11.76u pd=11.76u $ 1.625 x 2 s(0), long for matching, drain only on the sum node
-Xpbn sumn rout vdd vdd sg13_lv_pmos w=6.5u l=1u ng=13 as=1.19p ad=1.19p ps=11.76u pd=11.76u $ 1.625 x 2 s(0)
+* sum-node pedestals, 3.17 s(0)
+* Each sum node carries 2 (s(a) + s(-a)) = 4 s(0) + a^2/(4 I0). The pedestal copies 19/12 times the replica
+* output, which tracks the squarers over corners and leaves delta as the class-AB standing current (2.4 uA at tt,
+* 1.3 uA at slow and 3.2 uA at fast at zero input). delta also absorbs any shortfall of the tanh and V-I currents
+* against the squarer pedestals, which is why it is smallest at the slow corner.
+Xpbp sump rout vdd vdd sg13_lv_pmos w=9.5u l=1u ng=19 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 19/12 x 2 s(0), long for matching, drain only on the sum node
+Xpbn sumn rout vdd vdd sg13_lv_pmos w=9.5u l=1u ng=19 as=1.7p ad=1.7p ps=16.8u pd=16.8u $ 19/12 x 2 s(0)
 
 * x2 voltage-to-current converter, Gm2 = 20 uS
 * Degenerating with rppd makes Gm2 track the integrators' 1/R. The capacitor across the resistor puts a zero
@@ -52,15 +52,16 @@ Xpcbd vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u p
 
 * sum-node diodes, cascoded at the same drain voltage as the output devices
 * Each diode gate is fed through a resistor to a capacitor, so the sum node leads the diode current by a
-* zero near 28 MHz. This cancels most of the delay of the squarers and the output stage at 15.9 MHz.
+* zero near 38 MHz. This cancels most of the delay of the squarers and the output stage at 15.9 MHz, and leaves
+* the lag of 7.6 degrees from x1 and 3.8 from x2 at tt that the whole circuit's codes were found with.
 Xpdp xp gsp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ diode, delta to delta + 5 uA
 Xpcd sump vcp xp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode diode, density of pcp
 XRzp sump gsp vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Czp
-Xczp gsp vdd cap_cmim w=7.5u l=7.5u $ about 85 fF, retuned for the squarers of L = 1.4
+Xczp gsp vdd cap_cmim w=6.5u l=6.5u $ about 64 fF, retuned for the cascoded squarer outputs
 Xpdn yp gsn vdd vdd sg13_lv_pmos w=1u l=0.25u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u $ diode, delta to delta + 5 uA
 Xpcdn sumn vcp yp vdd sg13_lv_pmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ cascode diode, density of pcn2
 XRzn sumn gsn vss rppd w=0.5u l=130u b=0 $ 66 kOhm, lead zero with Czn
-Xczn gsn vdd cap_cmim w=7.5u l=7.5u $ about 85 fF
+Xczn gsn vdd cap_cmim w=6.5u l=6.5u $ about 64 fF
 
 * class-AB output, gain 8 from each sum node
 * sump carries P' + delta and sumn carries N' + delta. Each is sourced into one output and sunk from the

@@ -2,9 +2,9 @@
 .subckt torrix_trim_dac vdd vss ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_sign outp outn
 
 * reference diode
-* 16 fingers of the bit unit take the 0.8 uA branch from the mixer, so one finger carries the 49 nA step,
-* 0.33 uA at x4 after the output gain of 8. The stacked cascode diode sets every lower drain equal to its own.
-XMREF ra ra vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 16 units, weak inversion at 49 nA a finger
+* 16 fingers of the bit unit take the 0.82 uA branch from the mixer, so one finger carries the 51 nA step,
+* 0.41 uA at x4 after the output gain of 8. The stacked cascode diode sets every lower drain equal to its own.
+XMREF ra ra vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 16 units, weak inversion at 51 nA a finger
 XMREFC ibias ibias ra vss sg13_lv_nmos w=8u l=0.5u ng=16 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ cascode diode at the density of the bit cascodes
 
 * binary sinks

@@ -96,6 +96,11 @@ Crossover under mismatch
 Trim span short of 4.5 sigma
    At 0.0112 units a step, six bits reach ±0.70 units, while the untrimmed zero-input output spreads with a sigma of 0.24 units, so the span covers about ±2.9 sigma. The row on the trim range is met in 29 of 30 samples. Eight bits, or half the spread, would be needed for 4.5 sigma.
 
+Squarer output copy rose with the sum-node voltage
+   The squarer bench held the output at 0.6 V, but in the multiplier the gain-2 output mirror drives the sum node, which sits at 0.55 to 0.90 V over the corners against 0.2 to 0.5 V on its diode mn1. Channel-length modulation raised the copy with its drain voltage. With the bench's output following the sum node of a multiplier at zero input, the first cell gave 3.35, 1.10 and 6.47 % at tt, slow and fast against the limit of 5 %. The same surplus had pushed b1 to 2.19 at fast, and because the replica's output sat lower than the sum nodes (0.60 against 0.71 V at tt) it also made part of the sum-node standing current. A cascode whose gate sits at iref, two gate-source drops up, now holds the drain of mout at that of mn1 at zero input and within 0.11 V across the input, and mn2 went from 2.1 to 2.45 um to set i_ob(0) to I0 again. The error is now 2.92, 2.92 and 3.69 % at tt, slow and fast.
+
+   The cascode took three more changes. Without the surplus the standing current fell from 2.41 to 1.96 uA at tt, the phase from x1 spread down to -52 degrees over 30 mismatch samples (-21 before), and the whole circuit at tt reached a rail at the code its search found. The pedestals now copy 19/12 of the replica instead of 13/8, which gives 2.36 uA. With that alone the sum nodes carried less drain capacitance than before and the multiplier lagged by only 5.6 and 1.6 degrees from x1 and x2 at tt, and the whole circuit again reached a rail. The lead capacitors went from 85 to 64 fF, which restores the lag of 7.6 and 3.8 degrees with which the codes had been found, and the whole circuit at tt then met the three diverge rows. The untrimmed zero-input output also spread further (largest 1.03 times the trim's reach over 30 samples), so the trim DAC's reference source went from 1 to 1.05 um, 0.82 uA (largest 0.98 of the reach). That source moves K by nanoamps even at trim code 0, and it decided the whole-circuit rows by chance. Of seventeen widths from 1.0 to 1.35 um, five met the three diverge rows at tt (1.0, 1.05, 1.1, 1.2 and 1.3 um); the others reached a rail or fell below a late swing ratio of 0.5 (0.467 at 1.15 um). Of those five, slow kept its rail margin and late swing only at 1.05 and 1.3 um, and 1.05 um also diverged there in 1.11 us. b1 is now 2.027, 2.050 and 2.074 at tt, slow and fast. All figures are schematic runs of the squarer, multiplier and chaos benches.
+
 Comparators and hold
 --------------------
 

@@ -620,6 +620,7 @@ def draw_squarer(b):
     b.mos_row([spread("mped")], "n", "vss")
     b.mos_row([spread("mn3", "mn4", "mn2", "mn1")], "n", "vss", pairs=False)
     b.mos_row([spread("mout")], "n", "vss")
+    b.mos_row([spread("mcas")], "n", "vss")
 
 
 def draw_tanh(b):
