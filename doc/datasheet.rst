@@ -45,7 +45,7 @@ clk                    in         10 MHz comparator clock
 rst                    in         holds INT1 to INT3 at their presets while high
 rst4                   in         holds INT4 at its preset while high
 prp1..4, prn1..4       in         preset voltages, from sources of at most 100 Ohm
-refp1..5, refn1..5     in         comparator references; CMP5's is the hold threshold x_th = 0.45
+refp1..5, refn1..5     in         comparator references: CMP1 to CMP4 at x = 0.07, -0.03, 0 and 0.045, CMP5 at x_th = 0.45
 code0..7, sign         in         fine hold DAC code
 trim0..5, trim_sign    in         coarse trim code
 q1..q5                 out        comparator decisions; q1 to q4 are the raw streams
@@ -82,7 +82,7 @@ dout[23:20]  out        y1 to y4, the whitened streams
 Operation
 ---------
 
-Apply the supply and keep rst_n low until the bias has settled, at most 2 us after the supply reaches 90 %. The controller then presets the states for 8 clock periods and reads the trim code: with INT1 to INT3 held at the trim preset (x2 = 0, x3 = -0.024) and trim_phase high, INT4 alone is released and settles at x4 = K/(a2 + ε), whose sign CMP4 reads in majority votes of seven decisions. A successive approximation over the six trim bits follows. The fine search then sweeps up from a code that is certainly low, in 4 LSB steps with trials of 150 samples each, and stops at the first trial that stays bounded. The controller adds 2 LSB and then tracks a CMP5 exceedance rate of 1/25 with a proportional-integral law. Valid rises 10 samples into tracking. After 16 consecutive exceedances the controller drops valid, presets the states and searches again.
+Apply the supply and keep rst_n low until the bias has settled, at most 2 us after the supply reaches 90 %. The controller then presets the states for 8 clock periods and reads the trim code: with INT1 to INT3 held at the trim preset (x2 = 0, x3 = -0.024) and trim_phase high, INT4 alone is released and settles at x4 = 0.045 + K/(a2 + ε). CMP4 compares x4 with its own reference of 0.045, so its majority votes of seven decisions read the sign of K. A successive approximation over the six trim bits follows. The fine search then sweeps up from a code that is certainly low, in 4 LSB steps with trials of 150 samples each, and stops at the first trial that stays bounded. The controller adds 2 LSB and then tracks a CMP5 exceedance rate of 1/25 with a proportional-integral law. Valid rises 10 samples into tracking. After 16 consecutive exceedances the controller drops valid, presets the states and searches again.
 
 Use the bits only while valid is high. The bits of the first microsecond after a release depend more on the preset than on noise, which is a property of any oscillator started from a fixed state.
 
@@ -90,7 +90,9 @@ The post-processor computes y[k] = b[k] XOR y[k-m] on each stream at every clock
 
 The bypass input loads a given trim and fine code and skips the search. It serves benches that run twin transients on one code, and production test.
 
-The preset of the states is a point on the chaotic attractor, x = (0.116, -0.038, -0.144, 0.011). Every preset voltage, comparator reference and the hold threshold is a multiple of the state unit V_u = b2/k, where k is the tanh pair's normalised slope (about 0.38 V at 27 C), so derive them from a replica of the tanh cell at the operating temperature.
+The preset of the states is a point on the chaotic attractor, x = (0.116, -0.038, -0.144, 0.011). The stream references sit at the medians of the model's orbit, x = 0.07, -0.03, 0 and 0.045 for CMP1 to CMP4, and the hold threshold at x_th = 0.45.
+
+Derive every preset voltage, comparator reference and x_th from a replica of the tanh cell at the operating corner, with its outputs held at 0.35 V and its inputs driven through 1 kOhm. Fit A·tanh(k·v - b3) to its differential output current over the arguments that x1 takes from -0.27 to 0.56 units, with 0.4 of argument to spare at each end. The state unit is V_u = b2/k. The presets and references of x2, x3 and x4 are x·V_u. x1's preset, CMP1's reference and x_th are (2.5·x - 0.55 + b3)/k, which is x·V_u plus the offset (b3 - 0.55)/k, so that each one gives the tanh cell the argument that the equations give x1. At tt the fit gives k = 6.611 /V and b3 = 0.568, so V_u = 378.2 mV and the offset is 2.8 mV (calibration step of the chaos bench, schematic).
 
 Characteristics
 ---------------
@@ -106,7 +108,7 @@ Every figure below comes from the sign-off run of ``.ci/run`` on a fresh clone f
      - fast
      - Limit
    * - Active streams (function_typical, function_corners)
-     - 4
+     - **0** (nearly periodic within 2 us)
      - **0** (periodic)
      - **0** (rail to rail)
      - 4
@@ -116,27 +118,27 @@ Every figure below comes from the sign-off run of ``.ci/run`` on a fresh clone f
      -
      - 4
    * - Divergence time of runs A and B (diverge_time)
-     - 0.66 us
-     - **never**
+     - 0.84 us
+     - 1.11 us
      - **never**
      - at most 3 us
    * - Rail margin (diverge_bounded)
-     - 479 mV
-     - 405 mV
-     - 135 mV
+     - 496 mV
+     - 404 mV
+     - 130 mV
      - at least 100 mV
    * - Late swing ratio (diverge_oscillating)
-     - 0.508
-     - 0.553
-     - 1.000
+     - 0.511
+     - 0.593
+     - 0.999
      - at least 0.5
    * - Supply current, clocked (supply_current)
-     - **605.8 uA**
+     - **603.8 uA**
      -
      -
      - at most 540 uA
    * - Dominant x1 line of run A
-     - 15.21 MHz
+     - 15.31 MHz
      - 12.40 MHz
      - 8.54 MHz
      -
@@ -184,18 +186,18 @@ Every figure below comes from the sign-off run of ``.ci/run`` on a fresh clone f
      - 0 us
      - 0 us
      - at most 2 us
-   * - Squarer error (squarer_error)
-     - 1.95 %
-     - 0.80 %
-     - 3.02 %
+   * - Squarer error, output at the sum node (squarer_error)
+     - 2.94 %
+     - 2.92 %
+     - 3.69 %
      - at most 5 % of 4I0
    * - Multiplier gain b1 (multiplier_gain)
-     - 2.035
-     - 1.950
-     - **2.187**
+     - 2.027
+     - 2.050
+     - 2.074
      - 1.92 to 2.08
    * - Multiplier zero-input output after trim, 30 samples at tt (multiplier_zero)
-     - **0.005 to 0.233 units**
+     - **0.015 to 0.225 units**
      -
      -
      - ±0.01875
@@ -291,7 +293,7 @@ The curves below are drawn by ``measure/datasheet_plots.py`` (``make curves``) f
 
 .. figure:: x1_tt.png
 
-   x1 of run A of the chaos bench at tt after release (schematic, the sign-off run). The orbit is chaotic for about 5 us and then settles into a beating, nearly periodic orbit; its kicked twin still separates as function_typical asks.
+   x1 of run A of the chaos bench at tt after release (schematic, the sign-off run). The swing falls from 256 mV to 130 mV within 2 us and the orbit stays nearly periodic, so function_typical is not met at tt: the 1 mV kick 5 us after release does not separate the twin.
 
 .. figure:: squarer_error.png
 

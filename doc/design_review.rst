@@ -104,7 +104,7 @@ Second review
 Review after the first transistor cut
 -------------------------------------
 
-The first cut met chaos at typical only. Its figures, and fourth-order Runge-Kutta runs of the equations with leak, static forcing K and seeded noise, were read against the plan, and the plan was revised. A reviewer who had no part in the revision then read it. Findings R9 to R18 and their status follow.
+The first cut met chaos at typical only. Its figures, and fourth-order Runge-Kutta runs of the equations with leak, static forcing K and seeded noise, were read against the plan, and the plan was revised. A reviewer who had no part in the revision then read it. Findings R9 to R18 and their status follow; R19 and R20 were found later, in the squarer bench and in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +165,13 @@ The first cut met chaos at typical only. Its figures, and fourth-order Runge-Kut
      - minor
      - Integrators at 50 uA each, 497 uA in all. Integrators at 48.9 uA each. The tanh cell (41.9 uA) and the multiplier (212.9 uA) are over their budgets, so ``supply_current`` is open.
      - ``supply_current`` and the README's table of currents by block.
+   * - R19
+     - The squarer bench held its output at 0.6 V; the sum node sits at 0.55 to 0.90 V, and channel-length modulation gave 6.47 % at fast.
+     - serious
+     - Output mirror cascoded from iref: 3.69 % at fast. Fixed.
+     - ``squarer`` bench at the sum node.
+   * - R20
+     - The datasheet gave the presets and x_th as multiples of V_u, no CMP4 reference, and function_typical as met at tt, where run A turns periodic.
+     - serious
+     - Derivation and references written in. function_typical is open.
+     - ``chaos`` bench at tt.

@@ -21,7 +21,7 @@ with a1 = 1, a2 = 0.52, b1 = 2, b2 = 2.5 and b3 = 0.55 runs on sg13_lv devices f
    └── hold DAC <─┴─────────┴──── hold controller <──────── CMP5 (x1 > x_th)
 ```
 
-Each integrator carries a designed leak of 0.012 (a resistor across its output, in the same rppd as its degeneration). With that leak the conserved quantity Q of the ideal equations relaxes towards a level set by the static forcing K into the x4 rate, and the orbit is chaotic in a window of K a few nanoamps wide. Two DACs place K there: a 6-bit and sign coarse trim at the multiplier's sum nodes, ahead of its output gain, and an 8-bit and sign fine DAC into the x4 node with 8 more bits by sigma-delta. The hold controller reads the trim code from INT4 released alone (CMP4 reads the sign of K), sweeps the fine code up from a certainly low value to the first bounded trial, and then tracks a CMP5 exceedance rate of 1/25 with a proportional-integral law. After 16 consecutive exceedances it presets the states and searches again.
+Each integrator carries a designed leak of 0.012 (a resistor across its output, in the same rppd as its degeneration). With that leak the conserved quantity Q of the ideal equations relaxes towards a level set by the static forcing K into the x4 rate, and the orbit is chaotic in a window of K a few nanoamps wide. Two DACs place K there: a 6-bit and sign coarse trim at the multiplier's sum nodes, ahead of its output gain, and an 8-bit and sign fine DAC into the x4 node with 8 more bits by sigma-delta. The hold controller reads the trim code from INT4 released alone from the trim preset, where x4 settles at 0.045 + K/(a2 + ε) and CMP4 compares it with its own reference of 0.045, so it reads the sign of K. It then sweeps the fine code up from a certainly low value to the first bounded trial and tracks a CMP5 exceedance rate of 1/25 with a proportional-integral law. After 16 consecutive exceedances it presets the states and searches again.
 
 ## Pins and sequencing
 
@@ -32,12 +32,14 @@ Each integrator carries a designed leak of 0.012 (a resistor across its output, 
 | rst | in | holds INT1 to INT3 at their presets while high |
 | rst4 | in | holds INT4 at its preset while high; low alone during the trim reading |
 | prp1..4, prn1..4 | in | preset voltages, from sources of at most 100 Ohm |
-| refp1..5, refn1..5 | in | comparator references; CMP5's is the hold threshold x_th = 0.45 |
+| refp1..5, refn1..5 | in | comparator references: CMP1 to CMP4 at x = 0.07, -0.03, 0 and 0.045 (the medians of the model's orbit), CMP5 at the hold threshold x_th = 0.45 |
 | code0..7, sign | in | fine hold DAC code |
 | trim0..5, trim_sign | in | coarse trim code |
 | q1..q5 | out | comparator decisions |
 
-The logic (rtl/torrix_logic.sv) drives rst, rst4, the two codes and a trim_phase output, during which the presets must be the trim preset (x2 = 0, x3 = -0.024). Hold the logic's rst_n low until the bias has settled (2 us after the supply is up), because the logic presets the states for only 8 clock periods. The preset is the point (0.116, -0.038, -0.144, 0.011) on the attractor. Every bench voltage is derived from the tanh cell's measured slope k and offset, because V_u = b2/k sets the scale of one state unit (about 0.38 V at 27 C).
+The logic (rtl/torrix_logic.sv) drives rst, rst4, the two codes and a trim_phase output, during which the presets must be the trim preset (x2 = 0, x3 = -0.024). Hold the logic's rst_n low until the bias has settled (2 us after the supply is up), because the logic presets the states for only 8 clock periods. The preset is the point (0.116, -0.038, -0.144, 0.011) on the attractor.
+
+Derive every preset, reference and x_th from a replica of the tanh cell at the operating corner, with its outputs held at 0.35 V and its inputs driven through 1 kOhm. Fit A·tanh(k·v - b3) to its differential output current over the arguments that x1 takes from -0.27 to 0.56 units, with 0.4 of argument to spare at each end. The state unit is V_u = b2/k (378.2 mV at tt, where k = 6.611 /V and b3 = 0.568). The presets and references of x2, x3 and x4 are x·V_u. x1's preset, CMP1's reference and x_th are (2.5·x - 0.55 + b3)/k, which is x·V_u plus an offset of (b3 - 0.55)/k (2.8 mV at tt), so that each one gives the tanh cell the argument that the equations give x1. The figures come from the calibration step of the chaos bench at tt (schematic).
 
 The reset switches carry each transconductor's output current while the states are held, up to 5 uA. The preset sources must therefore be stiff: through 1 kOhm the held state landed 0.02 units off in x2 and x4.
 
@@ -47,16 +49,16 @@ Figures are schematic simulations in ngspice 45 unless the line names the model 
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Active streams, tt (function_typical) | 4 | 4 | schematic, chaos bench, tt |
-| Divergence time, tt (diverge_time) | 0.66 us | at most 3 us | schematic, chaos bench, tt |
-| Rail margin, tt (diverge_bounded) | 479 mV | at least 100 mV | schematic, chaos bench, tt |
-| Late swing ratio, tt (diverge_oscillating) | 0.508 | at least 0.5 | schematic, chaos bench, tt |
-| Found codes, tt | trim 0, fine -51.78 LSB (predicted -16.78) | | schematic, chaos bench, tt |
-| Supply current, tt (supply_current) | 605.8 uA, not met | at most 540 uA | schematic, chaos bench, tt |
-| Active streams at slow and fast, and in the four mismatch samples | 0, not met | 4 | schematic, sign-off run |
-| Found codes at slow, at fast and in mismatch samples 1 to 4 (predicted in brackets) | slow trim 0, fine -34.27 (-17.84); fast trim 0, fine +9.48 (-14.09); samples trim -20, +3, +12, -32 with fine -51.04, -125.2, -27.39, +15.11 (+23.96, -50.2, +47.61, -9.89), where every trial escaped | | schematic, sign-off run |
-| Dominant x1 spectral line of run A (x1_peak_mhz) | 15.21 MHz at tt, 12.40 at slow, 8.54 at fast (0.1 MHz resolution) | | schematic, sign-off run |
-| t_div, kicked-twin separation and rail margin at slow and fast | slow 5.2 us (never diverged), 0.008, 405 mV; fast 5.2 us (never diverged), 0.002, 135 mV; the samples stop at their escape, rail margin 98.8 to 99.2 mV there | | schematic, sign-off run |
+| Active streams, tt (function_typical) | 0, not met: run A settles into a nearly periodic orbit within 2 us of release, so its kicked twin does not separate | 4 | schematic, chaos bench, tt |
+| Divergence time, tt (diverge_time) | 0.84 us | at most 3 us | schematic, chaos bench, tt |
+| Rail margin, tt (diverge_bounded) | 496 mV | at least 100 mV | schematic, chaos bench, tt |
+| Late swing ratio, tt (diverge_oscillating) | 0.511 | at least 0.5 | schematic, chaos bench, tt |
+| Found codes, tt | trim 0, fine -20.35 LSB (predicted -16.78) | | schematic, chaos bench, tt |
+| Supply current, tt (supply_current) | 603.8 uA, not met | at most 540 uA | schematic, chaos bench, tt |
+| Active streams at slow and fast, and in the four mismatch samples (function_corners, function_mismatch) | 0, not met | 4 | schematic, sign-off run |
+| Found codes at slow, at fast and in mismatch samples 1 to 4 (predicted in brackets) | slow trim 0, fine -34.27 (-17.84); fast trim 0, fine -13.38 (-14.09); samples trim -20, +3, +12, -32 with fine -51.04, -125.2, -27.39, +15.11 (+23.96, -50.2, +47.61, -9.89), where every trial escaped | | schematic, sign-off run |
+| Dominant x1 spectral line of run A (x1_peak_mhz) | 15.31 MHz at tt, 12.40 at slow, 8.54 at fast (0.1 MHz resolution) | | schematic, sign-off run |
+| t_div (diverge_time), kicked-twin separation and rail margin at slow and fast | slow 1.11 us, 0.014, 404 mV; fast 5.2 us (never diverged), 0.005, 130 mV; the samples stop at their escape, rail margin 98.8 to 99.2 mV there | | schematic, sign-off run |
 | Integrator excess phase (integrator_phase) | 0.04 to 0.78 deg | at most 3 deg | schematic, sign-off run, every corner |
 | Integrator unity-gain frequency | 15.63 to 15.77 MHz at tt, 12.86 to 18.93 MHz over corners | 15.1 to 16.7, 12.7 to 19.1 | schematic, sign-off run |
 | Integrator rate match | within ±1.31 % | ±2 % | schematic, sign-off run |
@@ -64,10 +66,10 @@ Figures are schematic simulations in ngspice 45 unless the line names the model 
 | a1, a2 | 0.986 to 1.018, 0.521 to 0.532 | ±3 % | schematic, sign-off run |
 | CMFB phase margin (cmfb_stability) | 48.2 to 58.7 deg | at least 45 deg | schematic, sign-off run |
 | Bias settling (bias_startup) | 0 us | at most 2 us | schematic, sign-off run |
-| Squarer error (squarer_error) | 0.80 to 3.02 % | at most 5 % | schematic, sign-off run; 3.02 % on the extracted squarer |
-| Multiplier gain b1 (multiplier_gain) | 1.95 to 2.19, not met at fast | 1.92 to 2.08 | schematic, sign-off run |
-| Multiplier zero-input output after trim (multiplier_zero) | 0.005 to 0.233 units, not met | ±0.01875 | schematic, sign-off run, 30 samples |
-| Untrimmed output over trim reach (multiplier_trim_range) | 0.16 to 0.90 | at most 1 | schematic, sign-off run, 30 samples |
+| Squarer error (squarer_error), output at the sum node | 2.92 to 3.69 % | at most 5 % | schematic, squarer bench at each corner; 3.69 % on the extracted squarer, `signoff run signoff/nonlinear_core.toml` |
+| Multiplier gain b1 (multiplier_gain) | 2.027 at tt, 2.050 at slow, 2.074 at fast | 1.92 to 2.08 | schematic, multiplier bench at each corner |
+| Multiplier zero-input output after trim (multiplier_zero) | 0.015 to 0.225 units, not met | ±0.01875 | schematic, sign-off run, 30 samples |
+| Untrimmed output over trim reach (multiplier_trim_range) | 0.07 to 0.98 | at most 1 | schematic, sign-off run, 30 samples |
 | Stream comparator offset sigma (comparator_offset) | 3.97 mV | at most 8 mV | schematic, sign-off run, 30 samples |
 | Hold comparator offset sigma (cmp5_offset) | 2.95 mV, not met | at most 2 mV | schematic, comparator_hold bench, 30 samples at tt |
 | Model eigenvalues and hold tests | met, 2 listed misses | | model, tests/test_model.py |
@@ -76,7 +78,7 @@ Figures are schematic simulations in ngspice 45 unless the line names the model 
 | Logic bench (logic_bench) | 0 failures in 51,118 checks | 0 | RTL in Icarus on 18,777 model samples, sign-off run |
 | Reset test (logic_reset) | 0 unknown outputs in 824 checks | 0 | RTL in Icarus, sign-off run |
 | Stock OpenROAD flow of the logic (flow rows) | 0 violations; setup slack 58.76 ns at slow and 59.50 at fast; hold slack 0.252 ns at slow and 0.105 at fast, 5 % derate | 0, at least 0 | ihp-sg13g2 platform, flow bench, sign-off run |
-| Start-up on transistors, tt: time to valid and codes | valid 110.9 us after the logic reset, at trim 0 and fine -77 LSB; the orbit then stayed off the rails for 40.0 us (x1 swing 175 mV for 30 us, 252 mV in the last 8), and reached a rail at 151.07 us, 0.87 us after the kick, so its 10 us of chaos is not shown | | schematic, `make hold-start` (`benches/hold_start.py --read` prints the figures again from its runs) |
+| Start-up on transistors, tt: time to valid and codes | valid 110.9 us after the logic reset, at trim 0 and fine -77 LSB; the orbit then stayed off the rails for 40.0 us (x1 swing 175 mV for 30 us, 252 mV in the last 8), and reached a rail at 151.07 us, 0.87 us after the kick, so its 10 us of chaos is not shown | | schematic before the squarer's output was cascoded, `make hold-start` (`benches/hold_start.py --read` prints the figures again from its runs); not run again since |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their figures and reasons in `signoff/pending`, which CI prints.
 
@@ -87,11 +89,11 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 | Integrators | 4 x 48.9 uA | 4 x 50 | operating point of the cell with its reference, schematic |
 | Damping cell | 24.7 uA | 25 | same |
 | Tanh cell | 41.9 uA | 25 | multiplier bench, tt |
-| Squarers, mixer and trim DAC | 212.9 uA | 175 | multiplier bench, tt |
+| Squarers, mixer and trim DAC | 212.2 uA | 175 | multiplier bench, tt |
 | Hold comparators | 2 x 11 uA | 30 for five | comparator_hold bench, tt |
 | Stream comparators | 3 x 2.2 uA | | comparator bench, tt |
 | Bias and hold DAC | about 102 uA by difference | 42 | whole circuit less the blocks |
-| Whole circuit, clocked | 605.8 uA | 540 | chaos bench, tt |
+| Whole circuit, clocked | 603.8 uA | 540 | chaos bench, tt |
 
 ### Crossings
 
@@ -101,14 +103,14 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 |---|---|---|---|
 | Integrators (integrator) | misses: INT4 leak 0.0252 and INT1 to INT3 0.0162 against 0.016, INT4 rate -2.6 %, a1 0.965 (listed) | unity 17.9 to 18.2 MHz, rates within ±0.8 %, leak 0.0089 to 0.0116 | unity 13.5 to 13.7 MHz, rates within ±0.8 %, leak 0.0147 to 0.0150 |
 | CMFB (cmfb) | 49.4 deg | 48.7 deg | 51.0 deg |
-| Tanh cell and multiplier (tanh, multiplier) | b1 2.155 (misses 2.08), b3 0.568, lag 11.9 and 6.2 deg | b1 2.022, lag 19.2 and 8.2 deg | b1 2.118 (misses), lag 1.1 and 0.5 deg |
-| Squarer (squarer) | 2.56 % | 0.80 % | 3.02 % |
+| Tanh cell and multiplier (tanh, multiplier) | b1 2.062, lag 7.4 and 3.5 deg | b1 2.119 (misses 2.08, listed), lag 19.3 and 6.5 deg | b1 2.010, lag 1.8 and 1.1 deg |
+| Squarer (squarer), output at the sum node | 3.16 % | 2.92 % | 3.69 % |
 | Trim DAC (multiplier) | 0.0104 units a step, monotonic | 0.0093, monotonic | 0.0124, monotonic |
 | Stream comparator (comparator) | kickback 0.158 mV | 0.079 mV | 0.209 mV (misses 0.2) |
 | Hold DAC (dac) | full scale 0.703 uA, DNL 0.24 LSB | 0.598 uA, DNL 0.10 LSB | 0.705 uA, DNL 0.05 LSB |
 | Bias (startup) | settled before the supply reaches 90 % | same | same |
 
-The slow corner itself is the slow and cold crossing. The passive crossings give the tanh cell and squarer exactly their slow and fast figures, because neither has a resistor or capacitor in its DC path. All of these are schematic runs of `signoff sim` on scratch configurations with the extra corners, made while the blocks were designed; the integrator and multiplier figures come from the versions just before the last sizing of INT4's leak resistor.
+The slow corner itself is the slow and cold crossing. The passive crossings give the tanh cell and squarer exactly their slow and fast figures, because neither has a resistor or capacitor in its DC path. All of these are schematic runs of `signoff sim` on scratch configurations with the extra corners. The squarer and multiplier rows come from the cells with the cascoded squarer output; the trim DAC row comes from its reference of 0.79 uA before them, and the other rows were made while the blocks were designed, and the integrator figures come from the version just before the last sizing of INT4's leak resistor. The squarer bench was also run at ff and at ss devices, both at -20 C and 1.32 V, where the sum node sits highest: 3.37 % and 2.84 %, with the sum node at 0.883 and 0.826 V. The multiplier bench gives b1 of 1.895 and 1.867 there, below 1.92; these misses and the one at ss devices with bcs passives are listed in `signoff/pending`.
 
 ## Using the repository
 
@@ -143,19 +145,19 @@ The nonlinear core (torrix_tanh, torrix_squarer and torrix_mixer) is drawn by `l
 
 | Cell | Size | Extracted wiring | Row on the cell alone |
 |---|---|---|---|
-| torrix_squarer | 37.0 x 24.2 um | 43.0 fF | squarer_error on the extracted squarer, 3.02 % at fast |
+| torrix_squarer | 37.0 x 31.1 um | 49.0 fF | squarer_error on the extracted squarer, 3.69 % at fast |
 | torrix_tanh | 146.6 x 74.4 um | 416.9 fF | tanh_area, 10,911 um2 (at most 13,000) |
-| torrix_mixer | 97.6 x 146.0 um | 482.3 fF | mixer_area, 14,248 um2 (at most 21,000) |
+| torrix_mixer | 104.5 x 145.0 um | 500.1 fF | mixer_area, 15,156 um2 (at most 21,000) |
 
 Input pairs are common-centroid, mirrors are interdigitated with dummies at both ends, and the squarer's loop devices are neighbours in one row, all the same way round. Each net that joins two rows runs on a Metal3 spine beside its own stubs. The quiet nets (the tanh cell's mirror nodes dp and dn, the sum nodes, the squarer's input and output) keep an empty track on each side, and neighbouring fingers share their drain on those nets. The planted fault `layout_open_finger` leaves one strip of a finger unconnected and is caught by LVS.
 
-The whole-circuit benches still simulate the schematics with estimated wire loads. On the extracted cells (`signoff sim` of the multiplier bench at tt on a scratch configuration that adds the three layout keys) the bench gives a lag at 15.9 MHz of 14.0 degrees from x1 and 9.4 from x2, against 7.4 and 3.9 on the schematic (23.7 and 15.1 on the first layout). Four attempts to retune the lead networks or the sum nodes for the extracted core did not keep the orbit chaotic at tt (design notes, Layout), so this stays listed in `signoff/pending`.
+The whole-circuit benches still simulate the schematics with estimated wire loads. On the extracted cells (`signoff sim` of the multiplier bench at tt on a scratch configuration that adds the three layout keys) the bench gives a lag at 15.9 MHz of 15.0 degrees from x1 and 10.3 from x2, against 7.6 and 3.8 on the schematic (23.7 and 15.1 on the first layout, 14.0 and 9.4 before the squarer's output was cascoded). Four attempts to retune the lead networks or the sum nodes for the extracted core did not keep the orbit chaotic at tt (design notes, Layout), so this stays listed in `signoff/pending`.
 
 ![squarer](doc/layout_squarer.png) ![tanh cell](doc/layout_tanh.png) ![mixer](doc/layout_mixer.png)
 
 ## The chaos bench
 
-The bench fits a replica tanh cell at the corner and derives every preset and comparator reference from its slope and offset. It then reads K with every state held: probe sources on the four state nodes take the currents of the cells, at two x1 presets (tanh -0.80 and +0.30), with a fine DAC code, a trim code and an x3 step. The x3 step gives the current of one unit of rate, and the two presets separate INT1's own leak and the tanh-weighted offsets of the mixer and of INT1, which are reweighted by the orbit's mean tanh (-0.277 on the model). The predicted codes put K at the window centre of the model (-0.117 times the leak). The circuit's bounded band sat 30 to 60 LSB below that prediction at tt, so six parallel trials of 1.5 us reach from 75 LSB below it to 25 above, a second round fills the band of codes that held, and the held code whose settled x1 swing is nearest the chaotic orbit's (0.8 units) is taken. When every trial of the first round escapes within 0.5 us whatever its code, as in the mismatch samples, the escape is not set by K and no second round is run. Runs A (preset), B (x1 preset 1 mV higher) and C (A kicked by 1 mV on x1 5 us after release) then share that code, with the hold tracking from it. The bench prints the predicted and the found codes side by side. The stream references sit at the medians of the model's orbit at the window centre (x = 0.07, -0.03, 0, 0.045), which a test checks.
+The bench fits a replica tanh cell at the corner and derives every preset and comparator reference from its slope and offset. It then reads K with every state held: probe sources on the four state nodes take the currents of the cells, at two x1 presets (tanh -0.80 and +0.30), with a fine DAC code, a trim code and an x3 step. The x3 step gives the current of one unit of rate, and the two presets separate INT1's own leak and the tanh-weighted offsets of the mixer and of INT1, which are reweighted by the orbit's mean tanh (-0.277 on the model). The predicted codes put K at the window centre of the model (-0.117 times the leak). The circuit's bounded band at tt has sat from 60 LSB below that prediction to the prediction itself as the cells changed, so six parallel trials of 1.5 us reach from 75 LSB below it to 25 above, a second round fills the band of codes that held, and the held code whose settled x1 swing is nearest the chaotic orbit's (0.8 units) is taken. When every trial of the first round escapes within 0.5 us whatever its code, as in the mismatch samples, the escape is not set by K and no second round is run. Runs A (preset), B (x1 preset 1 mV higher) and C (A kicked by 1 mV on x1 5 us after release) then share that code, with the hold tracking from it. The bench prints the predicted and the found codes side by side. The stream references sit at the medians of the model's orbit at the window centre (x = 0.07, -0.03, 0, 0.045), which a test checks.
 
 ## Layout of the repository
 
