@@ -97,7 +97,7 @@ Derive every preset voltage, comparator reference and x_th from a replica of the
 Characteristics
 ---------------
 
-Every figure below comes from the sign-off run of ``.ci/run`` on a fresh clone for commit 076bbf3 (below: the sign-off run), unless a line names another run. The analog figures are ngspice simulations of the schematics with estimated wire loads; the nonlinear core is drawn, but the whole-circuit benches do not yet run on its extracted netlist. The corners are tt (27 C, 1.2 V), slow (ss devices with wcs passives, -20 C, 1.08 V) and fast (ff devices with bcs passives, 85 C, 1.32 V). A figure in bold misses its limit, and ``signoff/pending`` gives the reason and the attempts made.
+Every figure below comes from the sign-off run of ``.ci/run`` on a fresh clone for commit 640055b (below: the sign-off run), unless a line names another run. The analog figures are ngspice simulations of the schematics with estimated wire loads; the nonlinear core is drawn, but the whole-circuit benches do not yet run on its extracted netlist. The corners are tt (27 C, 1.2 V), slow (ss devices with wcs passives, -20 C, 1.08 V) and fast (ff devices with bcs passives, 85 C, 1.32 V). A figure in bold misses its limit, and ``signoff/pending`` gives the reason and the attempts made.
 
 .. list-table:: Whole circuit (chaos bench: runs A, B and C of the whole circuit with the logic through d_cosim)
    :header-rows: 1
@@ -264,21 +264,21 @@ Every figure below comes from the sign-off run of ``.ci/run`` on a fresh clone f
      - 0.0081 to 0.0112
      - 0.0152 to 0.0159
    * - b1, b3
-     - 2.035, 0.570
-     - 1.950, 0.542
-     - 2.187, 0.569
+     - 2.027, 0.570
+     - 2.050, 0.542
+     - 2.074, 0.569
    * - Multiplier phase from x1 and from x2 at 15.9 MHz
-     - -7.4, -3.9 deg
-     - -11.8, -5.1 deg
-     - -10.7, -6.2 deg
+     - -7.6, -3.8 deg
+     - -11.0, -2.7 deg
+     - -12.0, -7.3 deg
    * - Fine DAC step, coarse trim step (units of x4 rate)
-     - 8.05e-5, 0.0111
-     - 8.95e-5, 0.0101
-     - 8.35e-5, 0.0115
+     - 8.05e-5, 0.0134
+     - 8.95e-5, 0.0127
+     - 8.35e-5, 0.0135
    * - State noise of x1 and of x4 (units a sample)
-     - 0.0018, 0.042
-     - 0.0015, 0.028
-     - 0.0020, 0.048
+     - 0.0018, 0.045
+     - 0.0015, 0.035
+     - 0.0020, 0.049
    * - Samples with valid asserted, of 40,000
      - 0
      - 0
@@ -297,7 +297,7 @@ The curves below are drawn by ``measure/datasheet_plots.py`` (``make curves``) f
 
 .. figure:: squarer_error.png
 
-   Squarer error against the square law over ±2I0 at the three corners (schematic, squarer bench of the sign-off run).
+   Squarer error against the square law over ±2I0 at the three corners, with the output held at the sum node of a multiplier at zero input (schematic, squarer bench of the sign-off run).
 
 .. figure:: tanh_transfer.png
 

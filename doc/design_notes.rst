@@ -88,13 +88,13 @@ Gm reference for b1
    The integrator's Gm stays within 76.5 to 78.2 uS over the corners while the mixer's degenerated Gm2 follows rppd by ±9 %. b1 and the zero-input output are therefore referred to an integrator's Gm measured in the same run, not to a fixed 80 uS.
 
 b1 drifted over the corners
-   The standing current of the sum nodes took up the shortfall of the input currents against the squarer pedestals, so it fell to 1.25 uA at the slow corner and compressed b1 (1.95 slow, 2.19 fast). A loop now compares half copies of the two sum-node diodes with a copy of the replica's input diode and sets the pedestals, which holds the mean standing current near 0.8 s(0). With the degeneration re-centred, b1 is 2.000, 2.034 and 2.039 at tt, slow and fast. The loop costs about 47 uA.
+   The standing current of the sum nodes took up the shortfall of the input currents against the squarer pedestals, so it fell to 1.25 uA at the slow corner and compressed b1 (1.95 slow, 2.19 fast). A loop now compares half copies of the two sum-node diodes with a copy of the replica's input diode and sets the pedestals, which holds the mean standing current near 0.8 s(0). With the degeneration re-centred, b1 was 2.000, 2.034 and 2.039 at tt, slow and fast. The loop cost about 47 uA, and with it the whole circuit at tt escaped at every code within 0.5 us, so it was taken out again; the cascoded squarer output later brought b1 within its row (see below).
 
 Crossover under mismatch
-   The standing current was a small difference of large squarer and pedestal currents, so in some mismatch samples the output stage entered crossover, where b1 fell to 1.54 and the lag reached 21 degrees. The standing-current loop removed the crossover (the lag now stays within -7 to -1 degrees over 30 samples), but b1 still spreads from 1.64 to 2.26 from several mismatch terms of 3 to 4 % each.
+   The standing current was a small difference of large squarer and pedestal currents, so in some mismatch samples the output stage entered crossover, where b1 fell to 1.54 and the lag reached 21 degrees. The standing-current loop removed the crossover (the lag stayed within -7 to -1 degrees over 30 samples), but b1 still spread from 1.64 to 2.26 from several mismatch terms of 3 to 4 % each. The loop was taken out again (see above); with the cascoded squarer output the lag from x1 spreads from -31 to -0.3 degrees and b1 from 1.60 to 2.61 over 30 samples at tt.
 
 Trim span short of 4.5 sigma
-   At 0.0112 units a step, six bits reach ±0.70 units, while the untrimmed zero-input output spreads with a sigma of 0.24 units, so the span covers about ±2.9 sigma. The row on the trim range is met in 29 of 30 samples. Eight bits, or half the spread, would be needed for 4.5 sigma.
+   At 0.0112 units a step, six bits reach ±0.70 units, while the untrimmed zero-input output spreads with a sigma of 0.24 units, so the span covers about ±2.9 sigma. The row on the trim range is met in 29 of 30 samples. Eight bits, or half the spread, would be needed for 4.5 sigma. With the cascoded squarer output and the 0.82 uA reference the step is 0.0134 units and the reach ±0.85 units, against a sigma of 0.28 units, about ±3.0 sigma (multiplier bench, 30 samples at tt).
 
 Squarer output copy rose with the sum-node voltage
    The squarer bench held the output at 0.6 V, but in the multiplier the gain-2 output mirror drives the sum node, which sits at 0.55 to 0.90 V over the corners against 0.2 to 0.5 V on its diode mn1. Channel-length modulation raised the copy with its drain voltage. With the bench's output following the sum node of a multiplier at zero input, the first cell gave 3.35, 1.10 and 6.47 % at tt, slow and fast against the limit of 5 %. The same surplus had pushed b1 to 2.19 at fast, and because the replica's output sat lower than the sum nodes (0.60 against 0.71 V at tt) it also made part of the sum-node standing current. A cascode whose gate sits at iref, two gate-source drops up, now holds the drain of mout at that of mn1 at zero input and within 0.11 V across the input, and mn2 went from 2.1 to 2.45 um to set i_ob(0) to I0 again. The error is now 2.92, 2.92 and 3.69 % at tt, slow and fast.
@@ -174,7 +174,7 @@ No chaotic code at the slow corner
    At slow every code that held gave a periodic orbit of 0.31 to 0.41 units, and 3 us trials at codes down to 0.1 LSB apart at the escape edge found chaos only as a transient that escaped within 0.1 to 1 us. The equations with each transconductor compressed as measured at slow (incremental Gm 0.27 at ±220 mV) keep a chaotic window of about 0.0001 units in K, one fine LSB, against 0.0004 with linear integrators. The integrators' linearity is listed as unmet. At the slow corner the escapes from codes below the held band also end with x1 at the positive rail, so the bench's escape type reads them as high and its second round starts 10 LSB above the low escape; the fine trials cover that gap.
 
 No chaotic window at the fast corner
-   At fast the held trials swing from rail to rail. b1 is 2.19 there, and the equations with b1 = 2.19 have no chaotic window at any K: the orbit is periodic from K = -0.00035 to +0.00075 and escapes below. The window closes between b1 = 2.1 and 2.2, so the fast corner waits for b1 within its ±4 %.
+   At fast the held trials swing from rail to rail. b1 is 2.19 there, and the equations with b1 = 2.19 have no chaotic window at any K: the orbit is periodic from K = -0.00035 to +0.00075 and escapes below. The window closes between b1 = 2.1 and 2.2, so the fast corner waited for b1 within its ±4 %. With the squarer's output cascoded b1 is 2.074 at fast, and the held orbit at the found code -13.38 still swings from rail to rail, so b1 was not the only cause; the other is not found yet.
 
 Supply cut moved the orbit at tt
    Bias outputs of 2.5 uA, with the receiving reference diodes made of five series pairs at the same density, cut the bias cell from 91.8 to 30.6 uA and the whole circuit to 542.8 uA at tt, with every block figure at tt within 0.2 %. The search then took -53.2, whose run A was chaotic for 3 us and then settled on a periodic orbit (kicked-twin separation 0.036). Run for 7 us, one of the four codes that had held its 1.5 us trial stayed chaotic, one became periodic and two escaped, so the bench's short trials cannot tell a chaotic transient from chaos. The cut was not kept, and the search is listed as open.

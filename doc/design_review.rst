@@ -123,7 +123,7 @@ The first cut met chaos at typical only. Its figures, and fourth-order Runge-Kut
    * - R10
      - The multiplier's zero-input output spread over 0.036 to 0.65 units in 30 samples, against ±0.019 units of hold DAC span, and two of four mismatch samples escaped at every code.
      - serious
-     - A coarse trim DAC (``torrix_trim_dac``) at the multiplier's sum nodes, ahead of its output gain. Partly fixed. The 6-bit trim (0.0112 units a step at tt) reaches every one of 30 samples, but spans only ±2.9 sigma of the untrimmed output, and after the trim the residual moves with x1, so ``multiplier_zero`` misses in 29 of 30 samples (open).
+     - A coarse trim DAC (``torrix_trim_dac``) at the multiplier's sum nodes, ahead of its output gain. Partly fixed. The 6-bit trim (0.0134 units a step at tt) reaches every one of 30 samples, but spans only ±3.0 sigma of the untrimmed output, and after the trim the residual moves with x1, so ``multiplier_zero`` misses in 29 of 30 samples (open).
      - ``multiplier`` bench with the rows ``multiplier_zero`` (after the trim) and ``multiplier_trim_range`` over 30 samples. ``function_mismatch``.
    * - R11
      - The integrators ran at 11.6 to 14.8 MHz with estimated loads, and the x1 spectrum peaked at 11.8 MHz against 15.6 MHz for the equations.
@@ -163,7 +163,7 @@ The first cut met chaos at typical only. Its figures, and fourth-order Runge-Kut
    * - R18
      - The block budgets added up to 517 uA against a claimed 500 uA and 40 uA of margin.
      - minor
-     - Integrators at 50 uA each, 497 uA in all. Integrators at 48.9 uA each. The tanh cell (41.9 uA) and the multiplier (212.9 uA) are over their budgets, so ``supply_current`` is open.
+     - Integrators at 50 uA each, 497 uA in all. Integrators at 48.9 uA each. The tanh cell (41.9 uA) and the multiplier (212.2 uA) are over their budgets, so ``supply_current`` is open.
      - ``supply_current`` and the README's table of currents by block.
    * - R19
      - The squarer bench held its output at 0.6 V; the sum node sits at 0.55 to 0.90 V, and channel-length modulation gave 6.47 % at fast.

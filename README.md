@@ -56,9 +56,9 @@ Figures are schematic simulations in ngspice 45 unless the line names the model 
 | Found codes, tt | trim 0, fine -20.35 LSB (predicted -16.78) | | schematic, chaos bench, tt |
 | Supply current, tt (supply_current) | 603.8 uA, not met | at most 540 uA | schematic, chaos bench, tt |
 | Active streams at slow and fast, and in the four mismatch samples (function_corners, function_mismatch) | 0, not met | 4 | schematic, sign-off run |
-| Found codes at slow, at fast and in mismatch samples 1 to 4 (predicted in brackets) | slow trim 0, fine -34.27 (-17.84); fast trim 0, fine -13.38 (-14.09); samples trim -20, +3, +12, -32 with fine -51.04, -125.2, -27.39, +15.11 (+23.96, -50.2, +47.61, -9.89), where every trial escaped | | schematic, sign-off run |
+| Found codes at slow, at fast and in mismatch samples 1 to 4 (predicted in brackets) | slow trim 0, fine -34.27 (-17.84); fast trim 0, fine -13.38 (-14.09); samples trim 22, 9, -12 and -18 with fine -139.49, -46.65, -138.75 and -81.65 (-64.49, +8.35, -63.75, -6.65), where every trial escaped | | schematic, sign-off run |
 | Dominant x1 spectral line of run A (x1_peak_mhz) | 15.31 MHz at tt, 12.40 at slow, 8.54 at fast (0.1 MHz resolution) | | schematic, sign-off run |
-| t_div (diverge_time), kicked-twin separation and rail margin at slow and fast | slow 1.11 us, 0.014, 404 mV; fast 5.2 us (never diverged), 0.005, 130 mV; the samples stop at their escape, rail margin 98.8 to 99.2 mV there | | schematic, sign-off run |
+| t_div (diverge_time), kicked-twin separation and rail margin at slow and fast | slow 1.11 us, 0.014, 404 mV; fast 5.2 us (never diverged), 0.005, 130 mV; the samples stop at their escape (0.11 to 0.32 us), rail margin 97.2 to 98.2 mV there | | schematic, sign-off run |
 | Integrator excess phase (integrator_phase) | 0.04 to 0.78 deg | at most 3 deg | schematic, sign-off run, every corner |
 | Integrator unity-gain frequency | 15.63 to 15.77 MHz at tt, 12.86 to 18.93 MHz over corners | 15.1 to 16.7, 12.7 to 19.1 | schematic, sign-off run |
 | Integrator rate match | within ±1.31 % | ±2 % | schematic, sign-off run |
@@ -132,7 +132,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 
 | Run | Time | Conditions |
 |---|---|---|
-| Whole `.ci/run` in a fresh clone | 37.9 min (make check 2,267 s) for commit 4226689, with the model, agreement, logic and flow benches at lower priority, within 40 min but over the 30-min aim; 40.0 min (make check 2,396 s) for commit 11b89c2 and 36.4 min (make check 2,177 s) for 076bbf3, the first runs with the model, agreement, logic and flow benches, which then ran at normal priority; 30.2 min (make check 1,808 s) for commit 3289116, with a copy of the shared documents beside the clone; earlier 28.0 min for 3814463 (with `make extracted-run` on one core for its first 24 min), 28.9 min for 4ca95c1, 30.4 min for b7bdf47 and 36.2 min for 8e2f31a; the last run gave the same figures as the README quotes (values.csv rows and chaos-bench read-outs compared); within 40 min | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
+| Whole `.ci/run` in a fresh clone | 56.6 min (make check 3,388 s) for commit 640055b, over the 40 min limit (listed in `signoff/pending` as ci_time): this machine ran 3 us of run A at tt with the cells before the squarer's output was cascoded in 218 processor-seconds, about 1.85 times slower a microsecond than the earlier machine's 431 processor-seconds for 11 us, and the cascoded squarer adds 8 %; before, on the earlier machine, 37.9 min (make check 2,267 s) for commit 4226689, with the model, agreement, logic and flow benches at lower priority, within 40 min but over the 30-min aim; 40.0 min (make check 2,396 s) for commit 11b89c2 and 36.4 min (make check 2,177 s) for 076bbf3, the first runs with the model, agreement, logic and flow benches, which then ran at normal priority; 30.2 min (make check 1,808 s) for commit 3289116, with a copy of the shared documents beside the clone; earlier 28.0 min for 3814463 (with `make extracted-run` on one core for its first 24 min), 28.9 min for 4ca95c1, 30.4 min for b7bdf47 and 36.2 min for 8e2f31a. The run for 640055b gave the figures that this README and the datasheet quote (values.csv rows, chaos-bench and model-bench read-outs) | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | Agree bench at tt with its transistor runs | 2,333 processor-seconds for the search and two attempts of runs A and C (509 s search, 786 s and 1,038 s), about 27 processor-minutes when the first code passes | `signoff sim` of the agree bench on a scratch configuration whose model ran at the designed leak of 0.012, because on the block coefficients the model gives no bits and the bench skips its transistor runs (82 s in the sign-off run); once the model holds, the whole `.ci/run` grows by about that much |
