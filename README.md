@@ -132,7 +132,7 @@ While you work on one block, run its bench alone, for example `signoff sim signo
 
 | Run | Time | Conditions |
 |---|---|---|
-| Whole `.ci/run` in a fresh clone | 56.6 min (make check 3,388 s) for commit 640055b, over the 40 min limit (listed in `signoff/pending` as ci_time): this machine ran 3 us of run A at tt with the cells before the squarer's output was cascoded in 218 processor-seconds, about 1.85 times slower a microsecond than the earlier machine's 431 processor-seconds for 11 us, and the cascoded squarer adds 8 %; before, on the earlier machine, 37.9 min (make check 2,267 s) for commit 4226689, with the model, agreement, logic and flow benches at lower priority, within 40 min but over the 30-min aim; 40.0 min (make check 2,396 s) for commit 11b89c2 and 36.4 min (make check 2,177 s) for 076bbf3, the first runs with the model, agreement, logic and flow benches, which then ran at normal priority; 30.2 min (make check 1,808 s) for commit 3289116, with a copy of the shared documents beside the clone; earlier 28.0 min for 3814463 (with `make extracted-run` on one core for its first 24 min), 28.9 min for 4ca95c1, 30.4 min for b7bdf47 and 36.2 min for 8e2f31a. The run for 640055b gave the figures that this README and the datasheet quote (values.csv rows, chaos-bench and model-bench read-outs) | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
+| Whole `.ci/run` in a fresh clone | 56.6 min (make check 3,388 s) for commit 640055b, over the 40 min limit (listed in `signoff/pending` as ci_time); for 17c60f2 it failed after 75.9 min, because the chaos bench at fast had not finished within its 60-minute time-out (the machine was slower in that run: the tt bench ended at 56 min against 41), and the time-out is now 90 minutes, a change that no whole run has covered yet; this machine ran 3 us of run A at tt with the cells before the squarer's output was cascoded in 218 processor-seconds, about 1.85 times slower a microsecond than the earlier machine's 431 processor-seconds for 11 us, and the cascoded squarer adds 8 %; before, on the earlier machine, 37.9 min (make check 2,267 s) for commit 4226689, with the model, agreement, logic and flow benches at lower priority, within 40 min but over the 30-min aim; 40.0 min (make check 2,396 s) for commit 11b89c2 and 36.4 min (make check 2,177 s) for 076bbf3, the first runs with the model, agreement, logic and flow benches, which then ran at normal priority; 30.2 min (make check 1,808 s) for commit 3289116, with a copy of the shared documents beside the clone; earlier 28.0 min for 3814463 (with `make extracted-run` on one core for its first 24 min), 28.9 min for 4ca95c1, 30.4 min for b7bdf47 and 36.2 min for 8e2f31a. The run for 640055b gave the figures that this README and the datasheet quote (values.csv rows, chaos-bench and model-bench read-outs) | 8 cores, empty HOME; the chaos bench at fast, whose run A swings from rail to rail for its whole 10 us, ends last |
 | Chaos bench at tt | 7.0 and 10.1 min, 21 and 30 processor-minutes, in two runs of the same search with the same figures | alone on 8 cores, `signoff sim` at tt |
 | Chaos bench of one mismatch sample | about 6 processor-minutes | its runs stop at their escape |
 | Agree bench at tt with its transistor runs | 2,333 processor-seconds for the search and two attempts of runs A and C (509 s search, 786 s and 1,038 s), about 27 processor-minutes when the first code passes | `signoff sim` of the agree bench on a scratch configuration whose model ran at the designed leak of 0.012, because on the block coefficients the model gives no bits and the bench skips its transistor runs (82 s in the sign-off run); once the model holds, the whole `.ci/run` grows by about that much |
